@@ -28,9 +28,8 @@ sim: netlist
 		rm -rf build/sim/$$bench && mkdir -p build/sim/$$bench && cp $(SPICEINIT) build/sim/$$bench/ && \
 		(cd build/sim/$$bench && ngspice -b $(CURDIR)/benches/$$bench.sp > run.log 2>&1) || \
 			{ echo "ngspice failed on $$bench (build/sim/$$bench/run.log)"; exit 1; }; \
+		(cd build/sim/$$bench && tclsh $(CURDIR)/meas/post.tcl $$bench) || exit 1; \
 	done
-	@grep -h -E '^(vref_v|vtemp_v|idd_ua) = ' build/sim/op/run.log build/sim/idd/run.log
-	@cd build/sim/temp && tclsh $(CURDIR)/meas/post.tcl temp
 
 test: netlist
 	tclsh tests/all.tcl

@@ -7,11 +7,13 @@ kragap supply current
 * started from 0 V, mean taken over the last 50 us once settled
 vsupply supply 0 pwl(0 0 10u {vdd})
 
+* meas/post.tcl idd reads idd.dat: current in uA and the final VA
 .control
 set num_threads=1
 tran 20n 200u 0 100n
-linearize i(vsupply)
-let idd_ua = -mean(i(vsupply)[1500,2000]) * 1e6
-print idd_ua
+linearize i(vsupply) v(xdut.va)
+let idd = -mean(i(vsupply)[1500,2000]) * 1e6
+let va_end = v(xdut.va)[2000]
+echo "$&idd $&va_end" > idd.dat
 .endc
 .end

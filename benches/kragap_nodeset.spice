@@ -1,15 +1,15 @@
-* Starting guesses for the operating point of the closed core loop.
-* With the error amplifier's gain of about 1e5 in the loop, Newton's method from
-* zero, gmin stepping and source stepping all fail at slow_cold, and ngspice falls
-* back to a transient operating point that can land on the zero-current state
-* (doc/failures.rst). These values come from the slow_cold solution; from them the
-* operating point converges at tt, slow_cold and fast_hot and in the mismatch
-* samples. They guide the first iteration only: the result is the circuit's own.
-* Start-up from zero is what the two start-up benches show.
-.nodeset v(xdut.pg)=1.49 v(xdut.va)=0.752 v(xdut.vb)=0.752 v(xdut.vrefi)=1.046 v(xdut.vtempi)=0.395
-.nodeset v(xdut.nb)=0.943 v(xdut.pb)=1.613 v(xdut.iptat)=0.939
-.nodeset v(xdut.xota.n1)=0.80 v(xdut.xota.d1)=0.853 v(xdut.xota.tail)=1.896 v(xdut.xota.nz)=0.80
-.nodeset v(xdut.xbufref.n1)=0.696 v(xdut.xbufref.d1)=1.130 v(xdut.xbufref.tail)=2.127 v(xdut.xbufref.nz)=0.696
-.nodeset v(xdut.xbuftemp.n1)=0.812 v(xdut.xbuftemp.d1)=1.131 v(xdut.xbuftemp.tail)=1.654 v(xdut.xbuftemp.nz)=0.812
-.nodeset v(xdut.xstart.kick)=0.006 v(xdut.xcore.qb2)=0.710 v(xdut.xcore.qb3)=0.752
-.nodeset v(vref)=1.046 v(vtemp)=0.395
+* Starting guesses for the operating point, the same at every corner: the design's
+* own levels, PMOS-side nodes taken from VDD. The kit's PSP and VBIC models do not
+* converge by Newton's method from zero, and gmin stepping fails on the closed core
+* loop with its two followers; from these guesses source stepping reaches the
+* operating point (doc/failures.rst). They guide the first iteration only.
+.nodeset v(xdut.pg)={vdd-1.22} v(xdut.va)=0.66 v(xdut.vb)=0.66 v(xdut.xcore.qb2)=0.62 v(xdut.xcore.qb3)=0.66
+.nodeset v(xdut.vrefi)=1.04 v(vref)=1.04 v(xdut.vtempi)=0.5 v(vtemp)=0.5
+.nodeset v(xdut.nb)=0.88 v(xdut.iptat)=0.88 v(xdut.pb)={vdd-1.05} v(xdut.xstart.kick)=0
+.nodeset v(xdut.xota.n1)=0.75 v(xdut.xota.nz)=0.75 v(xdut.xota.d1)=0.8 v(xdut.xota.tail)=1.85
+.nodeset v(xdut.xbufref.n1)=0.65 v(xdut.xbufref.nz)=0.65 v(xdut.xbufref.d1)=1.05 v(xdut.xbufref.tail)=2.15
+.nodeset v(xdut.xbuftemp.n1)=0.75 v(xdut.xbuftemp.nz)=0.75 v(xdut.xbuftemp.d1)=1.05 v(xdut.xbuftemp.tail)=1.65
+
+* A 1 TOhm shunt on every node lets source stepping finish at the cold corners.
+* It draws at most 3.6 pA, against 5 uA in each core branch.
+.options rshunt=1e12

@@ -31,7 +31,7 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 .ends kragap_loops
 
 .include kragap_nodeset.spice
-.nodeset v(xdut.pg_drive)=1.49 v(xdut.vref_sense)=1.046 v(xdut.vtemp_sense)=0.395
+.nodeset v(xdut.pg_drive)={vdd-1.22} v(xdut.vref_sense)=1.04 v(xdut.vtemp_sense)=0.5
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -50,6 +50,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+op
+let va_op = v(xdut.va)
+echo "$&va_op" > loop_va.dat
 
 alter @v.xdut.vprobe_core[acmag]=1
 ac dec 20 0.01 100meg

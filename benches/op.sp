@@ -6,11 +6,13 @@ kragap operating point
 
 vsupply supply 0 {vdd}
 
+* meas/post.tcl op reads op.dat: VREF, VTEMP and VA
 .control
 set num_threads=1
 op
-let vref_v = v(vref)
-let vtemp_v = v(vtemp)
-print vref_v vtemp_v
+let vref_op = v(vref)
+let vtemp_op = v(vtemp)
+let va_op = v(xdut.va)
+echo "$&vref_op $&vtemp_op $&va_op" > op.dat
 .endc
 .end

@@ -6,13 +6,15 @@ kragap supply rejection
 
 vsupply supply 0 dc {vdd} ac 1
 
+* meas/post.tcl psrr reads psrr.dat: rejection at 1 kHz and 100 kHz, and VA
 .control
 set num_threads=1
+op
+let va_op = v(xdut.va)
 ac lin 1 1k 1k
-let psrr_1k_db = -db(v(vref))
-print psrr_1k_db
+let at1k = -db(v(vref))
 ac lin 1 100k 100k
-let psrr_100k_db = -db(v(vref))
-print psrr_100k_db
+let at100k = -db(v(vref))
+echo "$&at1k $&at100k $&va_op" > psrr.dat
 .endc
 .end

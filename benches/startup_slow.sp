@@ -11,7 +11,8 @@ kragap start-up, 1 ms supply ramp
 * starts from 0 V, so every npn13G2 starts at zero current
 vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* meas/settle.tcl reads settle.dat and the reference in settle_ref.dat
+* meas/post.tcl startup reads settle.dat and, in settle_ref.dat, the start and
+* length of the ramp, the final supply, and VREF and VA at the operating point
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,7 +20,8 @@ set wr_vecnames
 option numdgt=9
 op
 let vref_op = v(vref)
-echo "$&tramp $&vdd_final $&vref_op" > settle_ref.dat
+let va_op = v(xdut.va)
+echo "0 $&tramp $&vdd_final $&vref_op $&va_op" > settle_ref.dat
 tran 100n 1.15m 0 200n
 wrdata settle.dat v(vref)
 .endc

@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan boxTc lineDeviation settleTime phaseMargin
+    namespace export readTable readSweep checkSpan checkLog checkConducting boxTc lineDeviation settleTime phaseMargin
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -57,6 +57,35 @@ proc ::kragap::meas::readSweep {path columns {least 2}} {
 proc ::kragap::meas::checkSpan {temperatures from to} {
     if {[lindex $temperatures 0] != $from || [lindex $temperatures end] != $to} {
         error "sweep runs from [lindex $temperatures 0] to [lindex $temperatures end] C, not $from to $to C"
+    }
+}
+
+# When gmin and source stepping fail, ngspice falls back to a transient operating
+# point whose end state need not be the circuit's own, so such a log is refused.
+proc ::kragap::meas::checkLog {path} {
+    if {![file readable $path]} {
+        error "no simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first "Transient op started" $text] >= 0} {
+        error "$path: an operating point fell back to a transient one"
+    }
+}
+
+# VA is the VBE of Q1, near zero in the zero-current state and above 0.4 V in operation
+proc ::kragap::meas::checkConducting {values {least 0.2}} {
+    if {[llength $values] == 0} {
+        error "no VA to check"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || ![regexp {^[-+0-9.eE]+$} $value]} {
+            error "not a number '$value'"
+        }
+        if {$value < $least} {
+            error [format "VA at %.3g V: the core sits in its zero-current state" $value]
+        }
     }
 }
 

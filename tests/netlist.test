@@ -40,7 +40,7 @@ foreach {name expected} $ports {
 }
 
 # separate npn13G2 instances draw their own mismatch; dummies sit on VSS
-test core-npn-units {Q1, Q2 and Q3 are 6, 48 and 6 single-emitter instances} -body {
+test core-npn-units {Q1, Q2 and Q3 are 24, 192 and 24 single-emitter instances} -body {
     set groups [dict create]
     foreach element [::kragap::spice::elements [cell kragap_core]] {
         lassign $element instance model nodes parameters
@@ -60,7 +60,7 @@ test core-npn-units {Q1, Q2 and Q3 are 6, 48 and 6 single-emitter instances} -bo
         dict incr groups $collector
     }
     list [dict get $groups va] [lsort -integer [dict values $groups]]
-} -result {6 {6 6 48}}
+} -result {24 {24 24 192}}
 
 test core-resistor-units {every rppd of the core is the one unit segment} -body {
     set sizes {}

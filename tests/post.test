@@ -64,6 +64,53 @@ test post-loop-known {three loops, one unwrapped a turn up} -body {
 vref_buf_pm_deg = 45.000
 vtemp_buf_pm_deg = 35.000}}
 
+test post-op-known {operating point of a conducting core} -body {
+    lassign [post op op_known] code output
+    list $code $output
+} -result {0 {vref_v = 1.041200
+vtemp_v = 0.503100}}
+
+test post-op-zero-current {a core with VA near 0 V sits in its zero-current state} -body {
+    lassign [post op op_zero_current] code output
+    list $code [string match {*zero-current state*} $output]
+} -result {1 1}
+
+test post-op-fallback {an operating point that fell back to a transient one is refused} -body {
+    lassign [post op op_fallback] code output
+    list $code [string match {*fell back to a transient one*} $output]
+} -result {1 1}
+
+test post-op-no-log {a run with no simulator log fails} -body {
+    lassign [post op op_missing_log] code output
+    list $code [string match {*no simulator log*} $output]
+} -result {1 1}
+
+test post-temp-zero-current {one point of the sweep in the zero-current state fails the sweep} -body {
+    lassign [post temp temp_zero_current] code output
+    list $code [string match {*zero-current state*} $output]
+} -result {1 1}
+
+test post-line-known {90 uV over the 0.9 V step is 0.1 mV/V, whichever way it moves} -body {
+    lassign [post line line_known] code output
+    list $code $output
+} -result {0 {vref_line_mv_v = 0.10000}}
+
+test post-psrr-known {both frequencies as the bench wrote them} -body {
+    lassign [post psrr psrr_known] code output
+    list $code $output
+} -result {0 {psrr_1k_db = 57.400
+psrr_100k_db = 17.300}}
+
+test post-idd-known {current as the bench wrote it} -body {
+    lassign [post idd idd_known] code output
+    list $code $output
+} -result {0 {idd_ua = 251.500}}
+
+test post-brownout-known {t0 is where the returning supply passes 2.7 V, after the drop} -body {
+    lassign [post startup brownout_known] code output
+    list $code $output
+} -result {0 {settle_us = 3.7236}}
+
 test post-unknown-command {a bench name that post.tcl does not know} -body {
     lassign [post noise temp_known] code output
     set code

@@ -9,7 +9,6 @@ C {iopin.sym} -600 -560 0 0 {name=p_vss lab=VSS}
 C {ipin.sym} -600 -520 0 0 {name=p_iptat lab=IPTAT}
 C {opin.sym} -600 -480 0 0 {name=p_nb lab=NB}
 C {opin.sym} -600 -440 0 0 {name=p_pb lab=PB}
-T {typed out by xschem/gen_core.py: change sizes there and run it again} -620 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN1
 l=4u
 w=4u

@@ -11,7 +11,6 @@ C {ipin.sym} -600 -480 0 0 {name=p_inm lab=INM}
 C {opin.sym} -600 -440 0 0 {name=p_out lab=OUT}
 C {iopin.sym} -600 -400 0 0 {name=p_nb lab=NB}
 C {ipin.sym} -600 -360 0 0 {name=p_pb lab=PB}
-T {typed out by xschem/gen_amp.py: change sizes there and run it again} -620 -660 0 0 0.2 0.2 {}
 T {nb is not used here, kept for the common amplifier pinout} -620 -320 0 0 0.2 0.2 {}
 T {pair bulk on vdd: the body effect keeps the pair saturated} -620 -280 0 0 0.2 0.2 {}
 T {down to its lowest input at ff, 125 c, 2.7 v} -620 -260 0 0 0.2 0.2 {}

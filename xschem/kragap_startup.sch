@@ -8,7 +8,6 @@ C {iopin.sym} -600 -600 0 0 {name=p_vdd lab=VDD}
 C {iopin.sym} -600 -560 0 0 {name=p_vss lab=VSS}
 C {iopin.sym} -600 -520 0 0 {name=p_pg lab=PG}
 C {ipin.sym} -600 -480 0 0 {name=p_nb lab=NB}
-T {typed out by xschem/gen_core.py: change sizes there and run it again} -620 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MPU
 l=40u
 w=0.5u
@@ -42,7 +41,7 @@ N 20 -100 40 -100 {lab=VSS}
 C {lab_pin.sym} 40 -100 0 1 {name=p8 sig_type=std_logic lab=VSS}
 T {senses core current through nb, outruns the pull-up by 10 times} 50 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MKICK
-l=1u
+l=20u
 w=1u
 ng=1
 m=1
@@ -56,7 +55,7 @@ N 280 -100 260 -100 {lab=KICK}
 C {lab_pin.sym} 260 -100 0 0 {name=p11 sig_type=std_logic lab=KICK}
 N 320 -100 340 -100 {lab=VSS}
 C {lab_pin.sym} 340 -100 0 1 {name=p12 sig_type=std_logic lab=VSS}
-T {pulls pg down while no current flows} 350 -140 0 0 0.2 0.2 {}
+T {pulls pg down while no current flows, at most 30 uA so that the core loop overrides it} 350 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=CKICK
 model=cparasitic
 C=5f
