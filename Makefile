@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules sim test signoff mismatch-cold clean
 
 all: netlist
 
@@ -21,6 +21,22 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym
 	@grep -qi '^\.subckt $* ' $@ 2>/dev/null || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 	@grep -qi '^\.ends' $@ || { echo "netlist of $* is cut short"; rm -f $@; exit 1; }
 	@echo "netlist $@"
+
+# the drawn core; Magic leaves the resistor marks out, so fixup.py adds them
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/kragap_core.gds
+
+build/layout/kragap_core.gds: layout/kragap_core.tcl layout/fixup.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kragap_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py $@
+
+# LU.b and the wide-metal spacing, measured by the project's own script
+layout-rules: build/layout/kragap_core.gds
+	$(PYTHON_EXE) layout/layout_rules.py $< kragap_core
 
 # the whole reference at typical: VREF, VTEMP, supply current and box TC
 sim: netlist

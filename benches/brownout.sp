@@ -1,6 +1,8 @@
 kragap recovery from a supply brown-out
-.include kragap_fixture.spice
 .include kit_tt.spice
+.include kragap_cells.spice
+.include kragap_fixture.spice
+.include kragap_nodeset.spice
 .param vdd=3.3
 .param tdrop=5u
 .param tlow=2u

@@ -2,11 +2,6 @@
 * each bench defines vsupply from node supply to 0
 
 .include ../spice/kragap.spice
-.include ../build/netlist/kragap_core.spice
-.include ../build/netlist/kragap_bias.spice
-.include ../build/netlist/kragap_startup.spice
-.include ../build/netlist/kragap_ota.spice
-.include ../build/netlist/kragap_buf.spice
 
 rsupply supply vdd 1
 xdut vdd 0 vref vtemp kragap
@@ -16,4 +11,7 @@ cload_ref vref 0 5p
 rload_temp vtemp 0 20k
 cload_temp vtemp 0 5p
 
-.include kragap_nodeset.spice
+* The closed loop's matrix is ill-conditioned. Stricter pivoting, a 1 TOhm shunt on
+* every node and a junction gmin of 1e-11 S let the operating point converge. At most
+* 36 pA flows through them, against 5 uA in each core branch.
+.options rshunt=1e12 gmin=1e-11 pivrel=0.1

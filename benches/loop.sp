@@ -1,10 +1,6 @@
 kragap loop stability
 .include kit_tt.spice
-.include ../build/netlist/kragap_core.spice
-.include ../build/netlist/kragap_bias.spice
-.include ../build/netlist/kragap_startup.spice
-.include ../build/netlist/kragap_ota.spice
-.include ../build/netlist/kragap_buf.spice
+.include kragap_cells.spice
 .param vdd=3.3
 .options method=gear reltol=1e-4
 
@@ -31,7 +27,9 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 .ends kragap_loops
 
 .include kragap_nodeset.spice
-.nodeset v(xdut.pg_drive)={vdd-1.22} v(xdut.vref_sense)=1.04 v(xdut.vtemp_sense)=0.5
+
+* as in kragap_fixture.spice
+.options rshunt=1e12 gmin=1e-11 pivrel=0.1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

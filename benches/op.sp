@@ -1,6 +1,8 @@
 kragap operating point
-.include kragap_fixture.spice
 .include kit_tt.spice
+.include kragap_cells.spice
+.include kragap_fixture.spice
+.include kragap_nodeset.spice
 .param vdd=3.3
 .options method=gear reltol=1e-4
 

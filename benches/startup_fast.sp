@@ -1,6 +1,8 @@
 kragap start-up, 10 us supply ramp
-.include kragap_fixture.spice
 .include kit_tt.spice
+.include kragap_cells.spice
+.include kragap_fixture.spice
+.include kragap_nodeset.spice
 .param vdd=3.3
 .param tramp=10u
 .options method=gear reltol=1e-4

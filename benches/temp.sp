@@ -1,25 +1,30 @@
 kragap temperature sweep
-.include kragap_fixture.spice
 .include kit_tt.spice
+.include kragap_cells.spice
+.include kragap_fixture.spice
+.include kragap_nodeset.spice
 .param vdd=3.3
+.param tstart=27
 .options method=gear reltol=1e-4
+.csparam tstart={tstart}
 
 vsupply supply 0 {vdd}
 
-* meas/post.tcl temp reads temp.dat: temperature, VREF, VTEMP, VA. Both sweeps start from
-* the operating point at 27 C and step out 1 C at a time, each point from the last, so a
-* fallback first point would be carried along; post.tcl refuses a log that shows one.
-* 27 C appears twice; the reader keeps one.
+* meas/post.tcl temp reads temp.dat: temperature, VREF, VTEMP, VA. Both sweeps start
+* from the operating point at tstart, the corner's own temperature under signoff, and
+* step out 1 C at a time, each point from the last, so a fallback first point would be
+* carried along; post.tcl refuses a log that shows one. tstart appears twice; the
+* reader keeps one.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-dc temp 27 -40 -1
+dc temp $&tstart -40 -1
 wrdata temp.dat v(vref) v(vtemp) v(xdut.va)
 unset wr_vecnames
 set appendwrite
-dc temp 27 125 1
+dc temp $&tstart 125 1
 wrdata temp.dat v(vref) v(vtemp) v(xdut.va)
 .endc
 .end

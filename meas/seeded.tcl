@@ -1,0 +1,175 @@
+#!/usr/bin/env tclsh
+# Runs one bench deck for signoff's command mode: first a power-up transient of the
+# reference at the same corner and sample, whose end state becomes the deck's node
+# sets, then the deck itself, then its post. The kit's PSP and VBIC models do not
+# reach the closed loop's operating point by Newton's method from zero, and gmin or
+# source stepping alone fails at some corners and samples (doc/failures.rst). Where
+# the deck's operating point still falls back to a transient one, the deck is run
+# again with the next pivoting and shunt settings below, at most four times. The
+# node sets and settings only guide the solver: the figures rest on the deck's own
+# operating point, and post.tcl refuses a log in which it fell back to a transient.
+#   seeded.tcl BENCH [POST]
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here kragap_meas.tcl]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: seeded.tcl runs under signoff's command mode"
+    }
+    return $::env($name)
+}
+
+proc ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck: [lindex [split $message \n] 0]"
+    }
+    ::kragap::meas::checkLog $log
+}
+
+# solver settings tried in turn; the first is the fixture's own
+set attempts {
+    {}
+    {.options pivrel=0.05}
+    {.options pivrel=0.2}
+    {.options pivrel=0.1 rshunt=1e13}
+}
+
+# cells that signoff did not supply come from the schematic netlists
+proc cells {netlist} {
+    set lines [list ".include $netlist"]
+    set text [string tolower [slurp $netlist]]
+    foreach cell {kragap_core kragap_bias kragap_startup kragap_ota kragap_buf} {
+        if {![regexp -line "^\\.subckt $cell\\s" $text]} {
+            lappend lines ".include [file join $::root build netlist $cell.spice]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# node voltages at the last point of an ascii raw file, device-internal nodes left out
+proc lastPoint {raw} {
+    set lines [split [slurp $raw] \n]
+    set count [lindex [lsearch -inline -regexp $lines {^No\. Variables:}] end]
+    set start [lsearch -exact $lines "Variables:"]
+    set values [lsearch -exact $lines "Values:"]
+    if {![string is integer -strict $count] || $start < 0 || $values < 0} {
+        error "$raw is no ascii raw file"
+    }
+    set names {}
+    set types {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lassign [regexp -all -inline {\S+} [lindex $lines $start+$index]] number name type
+        lappend names $name
+        lappend types $type
+    }
+
+    # each point is its index followed by one value a variable
+    set words {}
+    foreach line [lrange $lines $values+1 end] {
+        lappend words {*}[regexp -all -inline {\S+} $line]
+    }
+    if {[llength $words] < $count + 1 || [llength $words] % ($count + 1) != 0} {
+        error "$raw holds no complete point"
+    }
+    set last [lrange $words end-[expr {$count - 1}] end]
+
+    set result {}
+    foreach name $names type $types value $last {
+        if {$type ne "voltage"} {
+            continue
+        }
+        regexp {^v\((.+)\)$} $name -> name
+        if {[string first "#" $name] >= 0 || $name in {vdd supply}} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$raw: not a number '$value' for $name"
+        }
+        lappend result $name $value
+    }
+    return $result
+}
+
+set bench [lindex $argv 0]
+set post [lindex $argv 1]
+if {$bench eq "" || ![file readable [file join $root benches $bench.sp]]} {
+    puts stderr "usage: seeded.tcl BENCH \[POST\]"
+    exit 2
+}
+
+if {[catch {
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    cd $folder
+    set fixture [file join $root benches kragap_fixture.spice]
+    set top [file join $root spice kragap.spice]
+    set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]
+
+    # power-up from 0 V, 60 us with the supply ramped in 10 us
+    spit seed.sp [join [list "kragap power-up for the operating point's node sets" \
+        ".include $header" [cells $netlist] $fixtureText \
+        "vsupply supply 0 pwl(0 0 10u \{vdd\})" \
+        ".options method=gear reltol=1e-4 interp" \
+        ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write seed.raw" \
+        ".endc" ".end"] \n]\n
+    ngspice seed.sp seed.log
+    set nodesets {}
+    foreach {node value} [lastPoint seed.raw] {
+        lappend nodesets ".nodeset v($node)=$value"
+    }
+    if {[llength $nodesets] < 20} {
+        error "seed.raw gave [llength $nodesets] node sets"
+    }
+    spit seed_nodeset.spice [join $nodesets \n]\n
+
+    # the bench deck with signoff's header and cells and the seeded node sets
+    set deck {}
+    foreach line [split [slurp [file join $root benches $bench.sp]] \n] {
+        switch -regexp -matchvar match -- $line {
+            {^\.include kit_tt\.spice$} {lappend deck ".include $header"}
+            {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
+            {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
+            {^\.include kragap_nodeset\.spice$} {lappend deck ".include seed_nodeset.spice"}
+            {^\.param vdd=} {}
+            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
+            default {lappend deck $line}
+        }
+    }
+    set control [lsearch -exact $deck ".control"]
+    if {$control < 0} {
+        error "benches/$bench.sp has no .control section"
+    }
+    foreach settings $attempts {
+        spit run.sp [join [linsert $deck $control $settings] \n]\n
+        if {![catch {ngspice run.sp run.log} message]} {
+            break
+        }
+        if {[string first "fell back" $message] < 0 || $settings eq [lindex $attempts end]} {
+            error $message
+        }
+        file rename -force run.log run_[llength [glob -nocomplain run_*.log]].log
+    }
+
+    if {$post ne ""} {
+        puts -nonewline [exec tclsh [file join $here post.tcl] $post 2>@1]
+    }
+} message]} {
+    puts stderr "seeded.tcl $bench: $message"
+    exit 1
+}
