@@ -1,4 +1,4 @@
-CELLS := kragap_core kragap_bias kragap_startup kragap_ota kragap_buf
+CELLS := kragap_core kragap_bias kragap_startup kragap_ota kragap_buf kragap_buf_temp
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules extracted sim test signoff mismatch-cold clean
 
 all: netlist
 
@@ -33,6 +33,13 @@ build/layout/kragap_core.gds: layout/kragap_core.tcl layout/fixup.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kragap_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 	$(PYTHON_EXE) layout/fixup.py $@
+
+# signoff's extraction of the core, then selft=0 on every npn13G2 as the schematic has it
+extracted: build/extracted/kragap_core_selft.spice
+
+build/extracted/kragap_core_selft.spice: build/layout/kragap_core.gds build/netlist/kragap_core.spice layout/selft.tcl
+	signoff extract signoff/kragap_core.toml kragap_core -D extraction=
+	tclsh layout/selft.tcl build/extracted/kragap_core.spice $@
 
 # LU.b and the wide-metal spacing, measured by the project's own script
 layout-rules: build/layout/kragap_core.gds

@@ -4,3 +4,4 @@
 .include ../build/netlist/kragap_startup.spice
 .include ../build/netlist/kragap_ota.spice
 .include ../build/netlist/kragap_buf.spice
+.include ../build/netlist/kragap_buf_temp.spice

@@ -13,7 +13,7 @@ xbias VDD VSS IPTAT NB PB kragap_bias
 xstart VDD VSS PG NB kragap_startup
 xota VDD VSS VB VA PG_DRIVE NB PB kragap_ota
 xbufref VDD VSS VREFI VREF_SENSE VREF NB PB kragap_buf
-xbuftemp VDD VSS VTEMPI VTEMP_SENSE VTEMP NB PB kragap_buf
+xbuftemp VDD VSS VTEMPI VTEMP_SENSE VTEMP NB PB kragap_buf_temp
 xwire_vrefi VREFI VSS cparasitic C=30f
 xwire_vtempi VTEMPI VSS cparasitic C=30f
 xwire_nb NB VSS cparasitic C=40f

@@ -13,10 +13,12 @@ vsupply supply 0 dc {vdd} ac 1
 set num_threads=1
 op
 let va_op = v(xdut.va)
+set va_text = "$&va_op"
 ac lin 1 1k 1k
 let at1k = -db(v(vref))
+set at1k_text = "$&at1k"
 ac lin 1 100k 100k
 let at100k = -db(v(vref))
-echo "$&at1k $&at100k $&va_op" > psrr.dat
+echo "$at1k_text $&at100k $va_text" > psrr.dat
 .endc
 .end

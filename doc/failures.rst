@@ -49,8 +49,8 @@ and the bias chain had no defined state.
 *Fix:* three legs in ``kragap_bias``: an NMOS diode on IPTAT, mirrored into
 the PB diode, mirrored again into the NB diode, each at 5 uA.
 
-Operating point did not converge
---------------------------------
+Operating point did not converge with self-heating on
+----------------------------------------------------
 *Seen:* ``signoff sim signoff/kragap.toml op --corner tt`` failed in all 51
 runs: dynamic and true gmin stepping and source stepping failed, then
 "Timestep too small; trouble with xq1_1" and "the temperature limiting
@@ -62,8 +62,9 @@ instance order and failed in the bench's, so they were dropped.
 
 *Fix:* selft=0 on every npn13G2 instance, as design review finding 6
 proposed. At 5 uA and 0.7 V a unit dissipates under 1 uW, about 10 mK with
-the kit's thermal resistance. The operating point then converges at tt with
-no aids (vref_v 1.0374 V in the same run).
+the kit's thermal resistance. The operating point at tt then converged, but
+only after gmin stepping had failed and source stepping had taken over, as
+later logs show; see the notes below on fallback operating points.
 
 Temperature sweep carried a wrong state
 ---------------------------------------
@@ -130,3 +131,95 @@ bias chain's 2u by 2u mirrors took up that margin.
 mirrors are 4u by 4u (NMOS) and 8u by 4u (PMOS), a quarter of the mismatch
 variance. Seed 31 then reads 1.0428 V at -40 C. Supply current at tt rose
 from 250 uA to 304 uA (``idd``), under the 350 uA limit.
+
+Limit cycle after a fast restart
+--------------------------------
+*Seen:* ``benches/brownout.sp`` on the design as it was (start-up kick of
+1u by 1u, 6, 48 and 6 npn units), ``signoff sim signoff/kragap.toml brownout
+--corner tt --at temp=-40``: the operating point fell back to a transient one
+and the post refused it; the record behind it swings VREF from 0.27 to
+2.16 V throughout, before and after the brown-out, and would have failed as
+"never settled" (0.478 V at 70 us). A deck by hand that powers up in 10 us,
+settles, and then takes the same brown-out (0 V for 2 us, 20 ns edges) gave
+VREF 1.0417 V before the drop and 0.27 to 2.16 V from 100 to 110 us. A
+100 ns power-up did the same; dips to 1.5, 1.0 or 0.3 V with 1 us edges did
+not.
+
+*Cause:* the kick device, 1u by 1u with its gate pulled to VDD, sinks about
+300 uA from PG (250 uA at ss, 2.7 V and -40 C). It drags PG from 2.67 V to
+1.0 V in about 30 ns, and every branch current jumps many times over. The
+error amplifier, biased from that same surge, slews PG back up past the
+operating point, to where the core carries almost no current and its own bias
+has collapsed, so it cannot pull PG down again. NB then drops below the sense
+device's threshold and the kick fires again. The loop's small-signal margin
+plays no part. Biasing the amplifiers from a resistor instead (a trial, not
+kept) did not stop the cycle: with the same kick, VREF still swung from 0.76
+to 1.46 V and IPTAT was coupled below ground by each PG edge. With the bias
+left as it was and the kick limited, the cycle did not start from the
+brown-out, the 100 ns power-up, or the state PG = 2.67 V, NB = 0.69 V.
+
+*Fix:* the kick device is 1u by 20u, which limits it to 12 to 30 uA over the
+corners, about the error amplifier's own output current, so the core loop
+overrides it once current flows. ``signoff sim ... brownout --corner tt --at
+temp=-40`` then settles in 3.75 us. The brown-out bench is kept as two rows
+of signoff/kragap.toml (at tt and -40 C, and at every corner), and the fs
+case as a row of signoff/kragap_crossings.toml. The planted fault
+``tests/faults/strong_kick.patch`` puts the 1u by 1u device back; with the
+current core it again cycles at tt and fs, -40 C (0.28 to 2.18 V).
+
+Operating points that fell back to a transient one
+--------------------------------------------------
+*Seen:* with node sets taken from the slow_cold solution, the op bench at tt,
+3.3 V and -40 C fell back to a transient operating point and landed inside
+the limit cycle; at sf the hot half of the temp sweep began from a fallback
+and printed 13.95 ppm/C where separate operating points give 9.43 ppm/C. No
+bench refused those figures.
+
+*Cause:* the kit's PSP and VBIC models do not converge by Newton's method
+from zero (a single PMOS diode needs gmin stepping), and on the whole
+reference gmin stepping fails at every corner. Source stepping then finishes
+in most cases but not all: over 23 corners and crossings, 2 to 5 fell back
+whatever node sets, shunts or tolerances were tried, and at slow_cold 5 to
+11 of 50 mismatch samples did. Node sets equal to a converged solution still
+failed, because the devices' internal nodes cannot be set. With the followers
+replaced by ideal ones every case converged, so the followers' high-gain
+nodes make the matrix ill-conditioned; stricter pivoting (pivrel 0.1) and a
+junction gmin of 1e-11 S cut the failures most.
+
+*Fix:* every post now refuses a log that shows a transient operating point,
+and a core whose VA sits below 0.2 V (the zero-current state), including at
+any point of the temperature sweep. Under signoff each bench runs through
+``meas/seeded.tcl``: a power-up transient at the same corner and sample gives
+node sets for every external node, the deck runs with pivrel 0.1, gmin 1e-11
+and rshunt 1e12, and where its operating point still falls back it runs
+again with pivrel 0.05, 0.2, then 0.1 with rshunt 1e13. At slow_cold all 50
+mismatch samples then converged, six of them at the third setting. The
+temperature sweep starts from the corner's own temperature, which the power-up
+seeds. The junction gmin moves VREF by 0.14 mV at slow_cold.
+
+Mismatch of the npn units set the spread of the box TC
+------------------------------------------------------
+*Seen:* ``make mismatch-cold`` (50 seeds, slow, 2.7 V) gave a box TC with a
+mean of 29.2 and a sigma of 21.1 ppm/C; 5 samples exceeded 60 ppm/C. By
+device group the npn units gave 87% of the variance of VREF.
+
+*Cause:* each npn13G2 instance draws its saturation current with 10% sigma
+whatever its size, and the Q1 to Q2 error is PTAT, so it tilts VREF.
+
+*Fix:* four times the units in all three groups (24, 192 and 24), which cuts
+the npn variance by four. The lower current density lowers VBE by about
+36 mV, so R2 moved from 139 to 152 units (box TC at tt 15.4, 9.1 and
+10.1 ppm/C at 151, 152 and 153 units).
+
+VTEMP bent by leakage at 125 C
+------------------------------
+*Seen:* with the new units, ``temp`` at tt gave vtemp_nonlin_pct 0.192
+(R3 165 units, rhigh 1u by 6u). VTEMP follows its line to within 0.1 mV up
+to 100 C and then rises 0.5 mV above it at 125 C.
+
+*Cause:* at 26 nA a Q2 unit, the junction leakage of the 306 npn units is no
+longer small against the branch current near 125 C.
+
+*Fix:* the rhigh unit is 1u by 8u and R3 161 units: 0.160% at tt and
+0.242% at slow_cold. Longer rhigh units with fewer rppd units made it worse
+(0.34% at 10u, 0.51% at 12u).

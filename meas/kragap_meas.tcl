@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan checkLog checkConducting boxTc lineDeviation settleTime phaseMargin
+    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime phaseMargin
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -72,6 +72,31 @@ proc ::kragap::meas::checkLog {path} {
     if {[string first "Transient op started" $text] >= 0} {
         error "$path: an operating point fell back to a transient one"
     }
+}
+
+# every npn13G2 of a netlist about to be simulated carries selft=0, as the schematic
+# has it; an extraction that dropped it brings the kit's self-heating back
+proc ::kragap::meas::checkSelfHeating {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*x\S*\s.*\snpn13g2(\s|$)} $line]} {
+            continue
+        }
+        if {![regexp -nocase {\sselft=0(\s|$)} $line]} {
+            error "$path: npn13G2 without selft=0: [string trim $line]"
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "$path holds no npn13G2"
+    }
+    return $count
 }
 
 # VA is the VBE of Q1, near zero in the zero-current state and above 0.4 V in operation

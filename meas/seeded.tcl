@@ -53,7 +53,7 @@ set attempts {
 proc cells {netlist} {
     set lines [list ".include $netlist"]
     set text [string tolower [slurp $netlist]]
-    foreach cell {kragap_core kragap_bias kragap_startup kragap_ota kragap_buf} {
+    foreach cell {kragap_core kragap_bias kragap_startup kragap_ota kragap_buf kragap_buf_temp} {
         if {![regexp -line "^\\.subckt $cell\\s" $text]} {
             lappend lines ".include [file join $::root build netlist $cell.spice]"
         }
@@ -117,6 +117,7 @@ if {[catch {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     cd $folder
+    ::kragap::meas::checkSelfHeating $netlist
     set fixture [file join $root benches kragap_fixture.spice]
     set top [file join $root spice kragap.spice]
     set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]

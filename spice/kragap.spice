@@ -13,7 +13,7 @@ xota VDD VSS VB VA PG NB PB kragap_ota
 
 * unity-gain followers
 xbufref VDD VSS VREFI VREF VREF NB PB kragap_buf
-xbuftemp VDD VSS VTEMPI VTEMP VTEMP NB PB kragap_buf
+xbuftemp VDD VSS VTEMPI VTEMP VTEMP NB PB kragap_buf_temp
 
 * wire loads, core to followers and bias rails across the block
 xwire_vrefi VREFI VSS cparasitic C=30f

@@ -141,4 +141,23 @@ test margin-never-falls {gain still above 0 dB at the end of the sweep} -body {
     phaseMargin [lrange $frequencies 0 100] [lrange $gains 0 100] [lrange $phases 0 100]
 } -returnCodes error -result {loop gain never falls to 0 dB}
 
+# the netlist that is simulated
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test selft-on {two npn13G2 with selft=0 pass and are counted} -body {
+    checkSelfHeating [file join $cases netlist_selft_on cells.spice]
+} -result 2
+
+test selft-off {one npn13G2 left at the kit's selft=1 fails} -body {
+    checkSelfHeating [file join $cases netlist_selft_off cells.spice]
+} -returnCodes error -match glob -result {*npn13G2 without selft=0: X2 *}
+
+test selft-none {a netlist with no npn13G2 fails rather than passing} -body {
+    checkSelfHeating [file join $cases netlist_no_npn cells.spice]
+} -returnCodes error -match glob -result {*holds no npn13G2}
+
+test selft-missing {no netlist fails} -body {
+    checkSelfHeating [file join $cases no_such cells.spice]
+} -returnCodes error -match glob -result {no netlist*}
+
 cleanupTests

@@ -8,6 +8,7 @@ set ports {
     kragap_core {vdd vss pg va vb vrefi vtempi iptat}
     kragap_ota {vdd vss inp inm out nb pb}
     kragap_buf {vdd vss inp inm out nb pb}
+    kragap_buf_temp {vdd vss inp inm out nb pb}
     kragap_bias {vdd vss iptat nb pb}
     kragap_startup {vdd vss pg nb}
 }

@@ -213,31 +213,3 @@ C {lab_pin.sym} 1500 -200 1 1 {name=l47 sig_type=std_logic lab=R3RH}
 N 1500 -120 1500 -100 {lab=VSS}
 C {lab_pin.sym} 1500 -100 3 1 {name=l48 sig_type=std_logic lab=VSS}
 T {rhigh share of r3, its falling tc straightens vtemp} 1530 -240 0 0 0.2 0.2 {}
-T {wire loads} -400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -400 -150 0 0 {name=CPG
-model=cparasitic
-C=50f
-spiceprefix=X}
-N -400 -180 -400 -200 {lab=PG}
-C {lab_pin.sym} -400 -200 1 1 {name=l49 sig_type=std_logic lab=PG}
-N -400 -120 -400 -100 {lab=VSS}
-C {lab_pin.sym} -400 -100 3 1 {name=l50 sig_type=std_logic lab=VSS}
-T {pg, 150 um across the source row} -370 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 50 0 0 {name=CVA
-model=cparasitic
-C=30f
-spiceprefix=X}
-N -400 20 -400 0 {lab=VA}
-C {lab_pin.sym} -400 0 1 1 {name=l51 sig_type=std_logic lab=VA}
-N -400 80 -400 100 {lab=VSS}
-C {lab_pin.sym} -400 100 3 1 {name=l52 sig_type=std_logic lab=VSS}
-T {va to the amplifier} -370 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 250 0 0 {name=CVB
-model=cparasitic
-C=30f
-spiceprefix=X}
-N -400 220 -400 200 {lab=VB}
-C {lab_pin.sym} -400 200 1 1 {name=l53 sig_type=std_logic lab=VB}
-N -400 280 -400 300 {lab=VSS}
-C {lab_pin.sym} -400 300 3 1 {name=l54 sig_type=std_logic lab=VSS}
-T {vb to the amplifier} -370 210 0 0 0.2 0.2 {}
