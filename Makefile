@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules extracted sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ build/extracted/kragap_core_selft.spice: build/layout/kragap_core.gds build/netl
 	signoff extract signoff/kragap_core.toml kragap_core -D extraction=
 	tclsh layout/selft.tcl build/extracted/kragap_core.spice $@
 
+# the layout picture of the datasheet and README, committed
+layout-picture: build/layout/kragap_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/kragap_core_layout.png
+
 # LU.b and the wide-metal spacing, measured by the project's own script
 layout-rules: build/layout/kragap_core.gds
 	$(PYTHON_EXE) layout/layout_rules.py $< kragap_core
@@ -54,19 +58,25 @@ sim: netlist
 		(cd build/sim/$$bench && tclsh $(CURDIR)/meas/post.tcl $$bench) || exit 1; \
 	done
 
-test: netlist
+# every bench at the crossings beside the sign-off corners, outside CI; the table
+# goes to build/crossings/crossings.md, misses and near misses marked
+crossings: netlist extracted
+	-signoff run crossings/crossings.toml --only spec > build/crossings.log 2>&1
+	@mkdir -p build/crossings
+	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec signoff/kragap.limits.toml crossings/crossings.toml \
+		| tee build/crossings/crossings.md
+
+test: netlist extracted
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist extracted
 	signoff run signoff/kragap.toml
 
 clean:
 	rm -rf build
 
-# same 50 seeds as the CI mismatch row, at slow and 2.7 V over -40 to 125 C
-SEEDS := $(shell seq 1 50)
-mismatch-cold: $(SEEDS:%=build/mismatch_cold/seed_%/temp.dat)
-	@tclsh meas/mismatch_cold.tcl summary build/mismatch_cold 50 | tee build/mismatch_cold/summary.txt
-
-build/mismatch_cold/seed_%/temp.dat: $(NETLISTS) benches/temp.sp benches/kragap_fixture.spice spice/kragap.spice
-	@tclsh meas/mismatch_cold.tcl run $* build/mismatch_cold/seed_$*
+# the 50 fixed seeds of the vref_tc_mismatch row, at slow and 2.7 V over -40 to 125 C
+mismatch-cold: netlist extracted
+	signoff sim signoff/kragap.toml temp --corner slow_cold > build/mismatch_cold.log 2>&1
+	@mkdir -p build/mismatch_cold
+	tclsh meas/mismatch_cold.tcl build/signoff/kragap.sim.temp/spec/temp 50 | tee build/mismatch_cold/summary.txt

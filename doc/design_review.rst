@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work for ordinary operation at typical,
-limits and mode changes, and the budgets, and later for its verification. Each
-row gives the failing case, its severity, the fix and the test or run that
-covers it. Runs marked *later step* have not been run yet; their parts are
-listed in ``signoff/pending``.
+limits and mode changes, and the budgets, and later for its verification.
+Rows 13 to 19 come from a review of the first landed design, read as a
+designer would and run at the crossings. Each row gives the failing case, its
+severity, the fix and the test or run that covers it. Runs marked *later
+step* have not been run yet; their parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,10 +63,12 @@ listed in ``signoff/pending``.
        loop's operating point did not converge even at tt. The temperature
        sweep starts from 27 C and steps out by 1 C. At slow_cold the
        start-up benches settle in 0.30 us (10 us ramp) and 0 us (1 ms
-       ramp), and the temperature bench gives 18.1 ppm/C. The check that
-       the extracted netlist keeps selft=0 belongs to the layout step, *later
-       step*.
-     - ``startup_fast``, ``startup_slow`` and ``temp`` at slow_cold
+       ramp), and the temperature bench gives 18.1 ppm/C. signoff's
+       extraction keeps only nx, so ``layout/selft.tcl`` puts selft=0 back
+       on every npn13G2 of the extracted core, and ``meas/seeded.tcl``
+       refuses any simulated netlist with an npn13G2 that lacks it.
+     - ``startup_fast``, ``startup_slow`` and ``temp`` at slow_cold on the
+       extracted core; tcltest ``selft-on``, ``selft-off``, ``selft-none``
    * - 7
      - The CI corners pair bipolar and resistor corners so that their slopes
        partly cancel; the opposed pairings reach 35 ppm/C for the core alone.
@@ -107,8 +110,7 @@ listed in ``signoff/pending``.
        the box TC of every sample.
      - ``make mismatch-cold``, figures in the README. Its first run found a
        follower short of pull-up current at -40 C (seed 31), since fixed.
-       Five of 50 samples exceed 60 ppm/C, which the trim of R2 is to
-       remove.
+       The same 50 seeds are now the row ``vref_tc_mismatch`` (row 17).
    * - 12
      - Leaving LU.b and the wide-metal spacing to the kit's deck alone means
        a tie row moved 22 um away or a 0.21 um gap beside a wide Metal1 line
@@ -117,4 +119,77 @@ listed in ``signoff/pending``.
      - The core layout gets a script of the project's own that measures
        both rules on the generated GDS and fails on a violation or a missing
        layout, with one violating and one clean case per rule.
-     - *later step*, with the core layout
+     - ``make layout-rules`` (``layout/layout_rules.py``) on the built core
+       in CI; ``tests/layout_rules.test``, one failing and one passing case
+       per rule
+   * - 13
+     - After a brown-out to 0 V (2 us, 20 ns edges) or a 100 ns power-up,
+       the reference at tt or fs, 3.3 V and -40 C stays in a limit cycle,
+       VREF 0.27 to 2.16 V at about 1.5 MHz. The 1u by 1u start-up kick
+       sinks about 300 uA, the surge biases the error amplifier to slew PG
+       past the operating point, its bias then collapses and the kick
+       fires again.
+     - misses the settling rows after any fast supply event
+     - Kick device 1u by 20u (12 to 30 uA over the corners). The bias
+       chain is unchanged: a resistor-biased amplifier with the old kick
+       still cycled, a PTAT-biased one with the limited kick did not.
+     - ``brownout`` rows ``brownout_recovery_cold`` (tt, -40 C) and
+       ``brownout_recovery`` (every corner) in signoff/kragap.toml, the fs
+       case in signoff/kragap_crossings.toml; planted fault
+       ``strong_kick.patch``
+   * - 14
+     - Operating points fell back to ngspice's transient operating point at
+       several corners and crossings and in mismatch samples; some landed in
+       the limit cycle or the zero-current state, and no bench refused them.
+       doc/failures.rst claimed convergence with no aids that the logs did
+       not show.
+     - passes wrong figures
+     - Every post refuses a log with a transient operating point and a
+       core with VA under 0.2 V. ``meas/seeded.tcl`` seeds each operating
+       point from a power-up at the same corner and sample, with stricter
+       pivoting, and retries other solver settings before giving up.
+     - tcltest ``post-op-fallback``, ``post-op-zero-current``,
+       ``post-temp-zero-current``, ``post-op-no-log``; every signoff run
+   * - 15
+     - At sf, 3.3 V the hot half of the temperature sweep started from a
+       fallback state: 13.95 ppm/C and 0.170% printed where separate
+       operating points give 9.43 ppm/C and 0.054%.
+     - passes wrong figures
+     - As row 14; the sweep now starts from the seeded operating point at
+       the corner's own temperature.
+     - ``temp`` at sf in ``make crossings``
+   * - 16
+     - During a 10 us ramp VREF peaked at 1.13 to 1.51 V before VDD reached
+       2 V, and at every -40 C corner it started twice.
+     - shape only, no row missed
+     - With the limited kick it starts once at ss, tt and ff, -40 to
+       125 C. The peak before VDD reaches 2 V remains (1.20 to 1.51 V):
+       below 2 V the sources run open while the error amplifier has no
+       headroom. It ends 0.3 to 3.2 us after VDD passes 2.7 V.
+     - ``startup_fast`` at every corner; power-up decks by hand at ss with
+       best- and worst-case passives, tt and ff (doc/failures.rst)
+   * - 17
+     - The npn units gave 87% of the variance of VREF (Q1 77%); over 50
+       seeds at slow and 2.7 V the box TC had mean + 3 sigma near 80 ppm/C
+       and 3 to 5 samples over 60 ppm/C.
+     - misses the main figure in some dies
+     - 24, 192 and 24 npn units (four times as many), R2 re-centred at 152
+       units, R3 at 161 units with a 1u by 8u rhigh unit.
+     - row ``vref_tc_mismatch`` (slow_cold, 50 seeds, mean + 3 sigma) and
+       ``vref_sigma``
+   * - 18
+     - The VTEMP follower carried the VREF follower's 20-unit pull-up
+       (100 uA at tt) for a load that draws under 33 uA.
+     - costs supply current
+     - ``kragap_buf_temp``, the same follower with a pull-up of 8 bias
+       units: 31 uA at -40 C for 20 uA of load, 53 uA at 125 C for 33 uA.
+     - ``idd`` at tt; ``loop`` (``vtemp_buf_pm_deg``) and ``temp`` at every
+       corner
+   * - 19
+     - The leaf schematics were typed out unit by unit by two Python
+       generators; 78% of the project's lines were one sheet.
+     - hard to review or edit
+     - Sheets drawn by hand with vectored instances (``Q2[191:0]``,
+       ``R2[151:0]`` and the like), each size with its reason; the
+       generators are gone.
+     - ``tests/netlist.test`` (unit counts, ports, kit devices only)
