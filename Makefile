@@ -61,9 +61,9 @@ sim: netlist
 # every bench at the crossings beside the sign-off corners, outside CI; the table
 # goes to build/crossings/crossings.md, misses and near misses marked
 crossings: netlist extracted
-	-signoff run crossings/crossings.toml --only spec > build/crossings.log 2>&1
+	-signoff run crossings/crossings.toml > build/crossings.log 2>&1
 	@mkdir -p build/crossings
-	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec signoff/kragap.limits.toml crossings/crossings.toml \
+	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec signoff/kragap.limits.toml signoff/kragap.toml \
 		| tee build/crossings/crossings.md
 
 test: netlist extracted

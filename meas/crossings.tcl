@@ -23,14 +23,18 @@ proc limits {files} {
     set result [dict create]
     foreach file $files {
         set name ""
+        set inside 0
         foreach line [split [slurp $file] \n] {
-            if {[string trim $line] eq {[[spec]]}} {
+            set line [string trim $line]
+            if {[string index $line 0] eq "\["} {
+                set inside [expr {$line eq {[[spec]]}}]
                 set name ""
-            } elseif {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+            } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
                 dict set result $name {"" ""}
             } elseif {$name ne "" && [regexp {^(min|max)\s*=\s*([-0-9.eE+]+)} $line -> key value]} {
-                dict set result $name [lreplace [dict get $result $name] [expr {$key eq "max"}] [expr {$key eq "max"}] $value]
+                set index [expr {$key eq "max"}]
+                dict set result $name [lreplace [dict get $result $name] $index $index $value]
             }
         }
     }

@@ -60,15 +60,20 @@ proc ::kragap::meas::checkSpan {temperatures from to} {
     }
 }
 
-# When gmin and source stepping fail, ngspice falls back to a transient operating
-# point whose end state need not be the circuit's own, so such a log is refused.
-proc ::kragap::meas::checkLog {path} {
+proc ::kragap::meas::ReadText {path what} {
     if {![file readable $path]} {
-        error "no simulator log $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# When gmin and source stepping fail, ngspice falls back to a transient operating
+# point whose end state need not be the circuit's own, so such a log is refused.
+proc ::kragap::meas::checkLog {path} {
+    set text [ReadText $path "simulator log"]
     if {[string first "Transient op started" $text] >= 0} {
         error "$path: an operating point fell back to a transient one"
     }
@@ -77,12 +82,7 @@ proc ::kragap::meas::checkLog {path} {
 # every npn13G2 of a netlist about to be simulated carries selft=0, as the schematic
 # has it; an extraction that dropped it brings the kit's self-heating back
 proc ::kragap::meas::checkSelfHeating {path} {
-    if {![file readable $path]} {
-        error "no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ReadText $path netlist]
     set count 0
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*x\S*\s.*\snpn13g2(\s|$)} $line]} {
