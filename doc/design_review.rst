@@ -174,7 +174,7 @@ step* have not been run yet; their parts are listed in ``signoff/pending``.
        and 3 to 5 samples over 60 ppm/C.
      - misses the main figure in some dies
      - 24, 192 and 24 npn units (four times as many), R2 re-centred at 152
-       units, R3 at 161 units with a 1u by 8u rhigh unit.
+       units, R3 at 169 units with a 1u by 5u rhigh unit.
      - row ``vref_tc_mismatch`` (slow_cold, 50 seeds, mean + 3 sigma) and
        ``vref_sigma``
    * - 18

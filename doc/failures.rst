@@ -106,15 +106,14 @@ point converged by gmin stepping; with gain 1e6 it failed as the transistor
 amplifier does. Extra gmin or source steps, more iterations and a shunt on
 every node did not help.
 
-*Fix:* node sets on every high-impedance node of the core loop and of both
-followers, taken from the slow_cold solution (``benches/kragap_nodeset.spice``,
-included by the fixture and the loop bench). With the core loop's nodes alone
-the op bench converged and the loop bench still fell back; with the
-followers' nodes added every bench converges by Newton's method at tt,
-slow_cold and fast_hot (``signoff sim`` of all eight benches). They guide the
-first iteration only. The line bench also fell back between points of a DC
-sweep of the supply at slow_cold, so it now ramps the supply in a transient
-from the operating point.
+*Fix, first attempt:* node sets on every high-impedance node of the core
+loop and of both followers, taken from the slow_cold solution. The line
+bench also fell back between points of a DC sweep of the supply at
+slow_cold, so it ramps the supply in a transient from the operating point.
+The node sets did not hold: the logs of later runs show gmin stepping
+failing and source stepping finishing at tt, and fallbacks at tt and -40 C,
+at ss, 3.6 V and -40 C and at sf. The note "Operating points that fell back
+to a transient one" below gives the fix that replaced them.
 
 VREF follower short of pull-up current at -40 C with mismatch
 -------------------------------------------------------------
@@ -211,15 +210,22 @@ the npn variance by four. The lower current density lowers VBE by about
 36 mV, so R2 moved from 139 to 152 units (box TC at tt 15.4, 9.1 and
 10.1 ppm/C at 151, 152 and 153 units).
 
-VTEMP bent by leakage at 125 C
-------------------------------
-*Seen:* with the new units, ``temp`` at tt gave vtemp_nonlin_pct 0.192
-(R3 165 units, rhigh 1u by 6u). VTEMP follows its line to within 0.1 mV up
-to 100 C and then rises 0.5 mV above it at 125 C.
+VTEMP bent at 125 C, then bowed on the extracted core
+-----------------------------------------------------
+*Seen:* with the new units, ``temp`` at tt gave vtemp_nonlin_pct 0.192 on the
+schematic (R3 165 units, rhigh 1u by 6u): VTEMP followed its line to within
+0.1 mV up to 100 C and rose 0.5 mV above it at 125 C. A 1u by 8u rhigh unit
+with R3 at 161 units gave 0.160% at tt and 0.242% at slow_cold, but the same
+design with the drawn core gave 0.290% at slow_cold, 0.01% from the limit,
+with VTEMP 2 mV lower at fast_hot than on the schematic.
 
-*Cause:* at 26 nA a Q2 unit, the junction leakage of the 306 npn units is no
-longer small against the branch current near 125 C.
+*Cause:* the upturn at 125 C was junction leakage into VTEMPI from MP4's
+drain. The schematic's PMOS sources take their drain areas from w and ng,
+larger than the drawn ones (0.76 um² a finger), so the schematic leaked more
+at 125 C and that leakage happened to straighten VTEMP. The drawn core leaks
+less and shows the core's own bow, which the longer rhigh unit made worse
+(0.54% at 11u, 0.78% at 14u at slow_cold, drawn core).
 
-*Fix:* the rhigh unit is 1u by 8u and R3 161 units: 0.160% at tt and
-0.242% at slow_cold. Longer rhigh units with fewer rppd units made it worse
-(0.34% at 10u, 0.51% at 12u).
+*Fix:* rhigh 1u by 5u and R3 169 units, chosen on the drawn core: 0.106% at
+slow_cold, 0.063% at tt and 0.051% at fast_hot (``temp`` through
+``meas/seeded.tcl`` on the extraction), VTEMP 0.503 V at tt and 27 C.
