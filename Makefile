@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold model ratio clean
 
 all: netlist
 
@@ -80,3 +80,14 @@ mismatch-cold: netlist extracted
 	signoff sim signoff/kragap.toml temp --corner slow_cold > build/mismatch_cold.log 2>&1
 	@mkdir -p build/mismatch_cold
 	tclsh meas/mismatch_cold.tcl build/signoff/kragap.sim.temp/spec/temp 50 | tee build/mismatch_cold/summary.txt
+
+# the real-number model fitted to block runs at typical and compared with the transistors
+model: netlist extracted
+	signoff sim signoff/kragap.toml model --corner tt > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	@cat build/model.log
+
+# the converter's 8-bit code 256 VTEMP / VREF from the model's record, too long a sweep
+# for transistors
+ratio: model
+	tclsh model/ratio.tcl build/signoff/kragap.sim.model/spec/model/tt/model.dat 3.3 build/ratio
+

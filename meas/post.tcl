@@ -41,9 +41,10 @@ proc temperature {} {
 }
 
 proc line {} {
-    lassign [lindex [table line.dat 4 1] 0] low high vaLow vaHigh
+    lassign [lindex [table line.dat 6 1] 0] low high vaLow vaHigh tempLow tempHigh
     checkConducting [list $vaLow $vaHigh]
     puts [format "vref_line_mv_v = %.5f" [expr {abs($high - $low) / 0.9 * 1000}]]
+    puts [format "vtemp_line_mv_v = %.5f" [expr {abs($tempHigh - $tempLow) / 0.9 * 1000}]]
 }
 
 proc rejection {} {

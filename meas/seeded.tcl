@@ -12,34 +12,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here kragap_meas.tcl]
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set: seeded.tcl runs under signoff's command mode"
-    }
-    return $::env($name)
-}
-
-proc ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: [lindex [split $message \n] 0]"
-    }
-    ::kragap::meas::checkLog $log
-}
+source [file join $here deck.tcl]
+namespace import ::kragap::deck::*
 
 # solver settings tried in turn; the first is the fixture's own
 set attempts {
@@ -47,18 +21,6 @@ set attempts {
     {.options pivrel=0.05}
     {.options pivrel=0.2}
     {.options pivrel=0.1 rshunt=1e13}
-}
-
-# cells that signoff did not supply come from the schematic netlists
-proc cells {netlist} {
-    set lines [list ".include $netlist"]
-    set text [string tolower [slurp $netlist]]
-    foreach cell {kragap_core kragap_bias kragap_startup kragap_ota kragap_buf kragap_buf_temp} {
-        if {![regexp -line "^\\.subckt $cell\\s" $text]} {
-            lappend lines ".include [file join $::root build netlist $cell.spice]"
-        }
-    }
-    return [join $lines \n]
 }
 
 # node voltages at the last point of an ascii raw file, device-internal nodes left out

@@ -93,7 +93,8 @@ test post-temp-zero-current {one point of the sweep in the zero-current state fa
 test post-line-known {90 uV over the 0.9 V step is 0.1 mV/V, whichever way it moves} -body {
     lassign [post line line_known] code output
     list $code $output
-} -result {0 {vref_line_mv_v = 0.10000}}
+} -result {0 {vref_line_mv_v = 0.10000
+vtemp_line_mv_v = 0.10000}}
 
 test post-psrr-known {both frequencies as the bench wrote them} -body {
     lassign [post psrr psrr_known] code output
