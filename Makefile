@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 clean
 
 all: netlist
 
@@ -75,8 +75,22 @@ signoff: netlist extracted
 clean:
 	rm -rf build
 
-# the 50 fixed seeds of the vref_tc_mismatch row, at slow and 2.7 V over -40 to 125 C
+# Fixed-seed mismatch of the temp bench at slow_cold, seeds 1 to N, with the summary
+# and samples.csv in build/mismatch_N. signoff sim may stop non-zero on a failed sample,
+# so the summary runs anyway: it lists every failed seed with its reason and exits 1.
+define mismatch
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	@start=$$(date +%s); \
+	signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
+	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/$(1)/signoff.log; \
+	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/temp $(2) build/$(1) \
+		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min"
+endef
+
+# the 50 seeds of the vref_tc_mismatch row, as CI runs them
 mismatch-cold: netlist extracted
-	signoff sim signoff/kragap.toml temp --corner slow_cold > build/mismatch_cold.log 2>&1
-	@mkdir -p build/mismatch_cold
-	tclsh meas/mismatch_cold.tcl build/signoff/kragap.sim.temp/spec/temp 50 | tee build/mismatch_cold/summary.txt
+	$(call mismatch,mismatch_cold,50)
+
+# 300 seeds for the datasheet
+mismatch-300: netlist extracted
+	$(call mismatch,mismatch_300,300)
