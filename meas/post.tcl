@@ -71,6 +71,71 @@ proc settling {} {
     puts [format "settle_us = %.4f" [settleTime [column $rows 0] [column $rows 1] $t0 $final 0.01]]
 }
 
+# density at one frequency, interpolated on log scales between the table's points
+proc densityAt {frequencies densities frequency} {
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set f2 [lindex $frequencies $index]
+        if {$f2 >= $frequency} {
+            set f1 [lindex $frequencies $index-1]
+            set d1 [lindex $densities $index-1]
+            set d2 [lindex $densities $index]
+            set share [expr {log($frequency / $f1) / log($f2 / $f1)}]
+            return [expr {exp(log($d1) + (log($d2) - log($d1)) * $share)}]
+        }
+    }
+    error "no noise density at $frequency Hz"
+}
+
+# rms noise over a band: the trapezoid rule on the power density, band edges interpolated
+proc bandNoise {frequencies densities low high} {
+    set points [list [list $low [densityAt $frequencies $densities $low]]]
+    foreach frequency $frequencies density $densities {
+        if {$frequency > $low && $frequency < $high} {
+            lappend points [list $frequency $density]
+        }
+    }
+    lappend points [list $high [densityAt $frequencies $densities $high]]
+    set power 0.0
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first f1 d1
+        lassign $second f2 d2
+        set power [expr {$power + ($f2 - $f1) * ($d1 * $d1 + $d2 * $d2) / 2.0}]
+    }
+    return [expr {sqrt($power)}]
+}
+
+proc noise {} {
+    checkConducting [lindex [table noise_va.dat 1 1] 0]
+    set figures {}
+    foreach {file output} {noise_vref.dat vref noise_vtemp.dat vtemp} {
+        set rows [table $file 2]
+        set frequencies [column $rows 0]
+        set densities [column $rows 1]
+
+        # grid points of the deck's sweep may come out a few ulp off 0.1 Hz and 100 kHz
+        if {[lindex $frequencies 0] > 0.1 * (1 + 1e-6) || [lindex $frequencies end] < 1e5 * (1 - 1e-6)} {
+            error "$file runs from [lindex $frequencies 0] to [lindex $frequencies end] Hz, not 0.1 Hz to 100 kHz"
+        }
+        lset frequencies 0 [expr {min([lindex $frequencies 0], 0.1)}]
+        lset frequencies end [expr {max([lindex $frequencies end], 1e5)}]
+        foreach previous [lrange $frequencies 0 end-1] next [lrange $frequencies 1 end] {
+            if {$next <= $previous} {
+                error "$file: frequency $next Hz does not follow $previous Hz"
+            }
+        }
+        foreach density $densities {
+            if {$density <= 0} {
+                error "$file: noise density $density is not positive"
+            }
+        }
+
+        lappend figures [format "%s_noise_1k_nv = %.2f" $output [expr {[densityAt $frequencies $densities 1e3] * 1e9}]]
+        lappend figures [format "%s_noise_01_10_uv = %.4f" $output [expr {[bandNoise $frequencies $densities 0.1 10] * 1e6}]]
+        lappend figures [format "%s_noise_10_100k_uv = %.4f" $output [expr {[bandNoise $frequencies $densities 10 1e5] * 1e6}]]
+    }
+    puts [join $figures \n]
+}
+
 proc loops {} {
     checkConducting [lindex [table loop_va.dat 1 1] 0]
     foreach {file figure} {loop_core.dat core_pm_deg loop_vref.dat vref_buf_pm_deg loop_vtemp.dat vtemp_buf_pm_deg} {
@@ -79,7 +144,7 @@ proc loops {} {
     }
 }
 
-set commands {op operating temp temperature line line psrr rejection idd current startup settling loop loops}
+set commands {op operating temp temperature line line psrr rejection idd current startup settling loop loops noise noise}
 if {[llength $argv] != 1 || ![dict exists $commands [lindex $argv 0]]} {
     puts stderr "usage: post.tcl [join [dict keys $commands] |]"
     exit 2

@@ -111,8 +111,23 @@ test post-brownout-known {t0 is where the returning supply passes 2.7 V, after t
     list $code $output
 } -result {0 {settle_us = 3.7236}}
 
+test post-noise-known {flat 10 and 20 nV/sqrt(Hz): rms is the density times the root of the band} -body {
+    lassign [post noise noise_known] code output
+    list $code $output
+} -result {0 {vref_noise_1k_nv = 10.00
+vref_noise_01_10_uv = 0.0315
+vref_noise_10_100k_uv = 3.1621
+vtemp_noise_1k_nv = 20.00
+vtemp_noise_01_10_uv = 0.0629
+vtemp_noise_10_100k_uv = 6.3242}}
+
+test post-noise-short {a VTEMP spectrum that stops at 1 kHz fails, and no figure is printed} -body {
+    lassign [post noise noise_short] code output
+    list $code [string match {*not 0.1 Hz to 100 kHz*} $output] [string match {*vref_noise*} $output]
+} -result {1 1 0}
+
 test post-unknown-command {a bench name that post.tcl does not know} -body {
-    lassign [post noise temp_known] code output
+    lassign [post gain temp_known] code output
     set code
 } -result 2
 
