@@ -80,11 +80,11 @@ clean:
 # so the summary runs anyway: it lists every failed seed with its reason and exits 1.
 define mismatch
 	@rm -rf build/$(1) && mkdir -p build/$(1)
-	@start=$$(date +%s); \
+	@start=$$(date +%s); commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes'); \
 	signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
 	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/$(1)/signoff.log; \
 	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/temp $(2) build/$(1) \
-		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min"
+		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) at commit $$commit, started $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min"
 endef
 
 # the 50 seeds of the vref_tc_mismatch row, as CI runs them

@@ -80,8 +80,9 @@ proc summary {folder count output run} {
     set failed {}
     set csv [list "seed,vref_m40,vref_27,vref_125,box_tc_ppm,vtemp_m40,vtemp_27,vtemp_125,status"]
     for {set seed 1} {$seed <= $count} {incr seed} {
-        if {[catch {sample [file join $folder ${::corner}_sample_$seed]} result]} {
-            set reason [string map {, ";" \n " "} $result]
+        set place [file join $folder ${::corner}_sample_$seed]
+        if {[catch {sample $place} result]} {
+            set reason [string map [list $place/ "" , ";" \n " "] $result]
             lappend failed [list $seed $reason]
             lappend csv "$seed,,,,,,,,failed: $reason"
             continue
