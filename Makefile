@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise clean
 
 all: netlist
 
@@ -75,16 +75,20 @@ signoff: netlist extracted
 clean:
 	rm -rf build
 
+# a long run's summary names its commit, start and length
+RUN_START = start=$$(date +%s); commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')
+RUN_NAME = at commit $$commit, started $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min
+
 # Fixed-seed mismatch of the temp bench at slow_cold, seeds 1 to N, with the summary
 # and samples.csv in build/mismatch_N. signoff sim may stop non-zero on a failed sample,
 # so the summary runs anyway: it lists every failed seed with its reason and exits 1.
 define mismatch
 	@rm -rf build/$(1) && mkdir -p build/$(1)
-	@start=$$(date +%s); commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes'); \
+	@$(RUN_START); \
 	signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
 	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/$(1)/signoff.log; \
 	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/temp $(2) build/$(1) \
-		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) at commit $$commit, started $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min"
+		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) $(RUN_NAME)"
 endef
 
 # the 50 seeds of the vref_tc_mismatch row, as CI runs them
@@ -94,3 +98,17 @@ mismatch-cold: netlist extracted
 # 300 seeds for the datasheet
 mismatch-300: netlist extracted
 	$(call mismatch,mismatch_300,300)
+
+# noise of both outputs at the three corners, outside CI; the summary also names
+# the blocks that signoff simulated as schematics
+NOISE_CORNERS := tt,slow_cold,fast_hot
+noise: netlist extracted
+	@rm -rf build/noise && mkdir -p build/noise
+	@$(RUN_START); \
+	signoff sim datasheet/datasheet.toml noise --corner $(NOISE_CORNERS) --out build/noise/runs > build/noise/signoff.log 2>&1; \
+	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/noise/signoff.log; \
+	views=$$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' build/noise/signoff.log); \
+	tclsh meas/noise_summary.tcl build/noise/runs/spec/noise $(NOISE_CORNERS) \
+		"signoff sim datasheet/datasheet.toml noise --corner $(NOISE_CORNERS) $(RUN_NAME); $${views:-signoff named no views}" \
+		> build/noise/summary.txt || { rm -f build/noise/summary.txt; exit 1; }
+	@cat build/noise/summary.txt
