@@ -79,25 +79,26 @@ clean:
 RUN_START = start=$$(date +%s); commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')
 RUN_NAME = at commit $$commit, started $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min
 
-# Fixed-seed mismatch of the temp bench at slow_cold, seeds 1 to N, with the summary
-# and samples.csv in build/mismatch_N. signoff sim may stop non-zero on a failed sample,
-# so the summary runs anyway: it lists every failed seed with its reason and exits 1.
+# Fixed-seed mismatch at slow_cold of a bench that writes temp.dat, seeds 1 to N, with
+# the summary and samples.csv in the folder given. signoff sim may stop non-zero on a
+# failed sample, so the summary runs anyway: it lists every failed seed with its reason
+# and exits 1.
 define mismatch
 	@rm -rf build/$(1) && mkdir -p build/$(1)
 	@$(RUN_START); \
-	signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
+	signoff sim $(3) $(4) --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
 	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/$(1)/signoff.log; \
-	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/temp $(2) build/$(1) \
-		"signoff sim signoff/kragap.toml temp --corner slow_cold --samples $(2) $(RUN_NAME)"
+	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/$(4) $(2) build/$(1) \
+		"signoff sim $(3) $(4) --corner slow_cold --samples $(2) $(RUN_NAME)"
 endef
 
-# the 50 seeds of the vref_tc_mismatch row, as CI runs them
+# the 50 seeds of the vref_tc_mismatch row over the whole sweep, as CI runs them
 mismatch-cold: netlist extracted
-	$(call mismatch,mismatch_cold,50)
+	$(call mismatch,mismatch_cold,50,signoff/kragap.toml,temp)
 
-# 300 seeds for the datasheet
+# 300 seeds at -40, 27 and 125 C only: 300 whole sweeps would take over two hours here
 mismatch-300: netlist extracted
-	$(call mismatch,mismatch_300,300)
+	$(call mismatch,mismatch_300,300,datasheet/datasheet.toml,temp_points)
 
 # noise of both outputs at the three corners, outside CI; the summary also names
 # the blocks that signoff simulated as schematics

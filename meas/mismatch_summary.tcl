@@ -99,8 +99,10 @@ proc summary {folder count output run} {
 
     set points [lsort -integer -unique [lmap {seed result} $good {dict get $result points}]]
     if {$points eq "3"} {
+        set span "-40, 27 and 125 C"
         set box "over -40, 27 and 125 C only (three operating points a sample)"
     } else {
+        set span "-40 to 125 C"
         set box "over the whole sweep from -40 to 125 C ([join $points " to "] points a sample)"
     }
     set lines [list "kragap mismatch at slow_cold: ss, worst-case resistors, capacitors and bipolars, 2.7 V" \
@@ -119,7 +121,7 @@ proc summary {folder count output run} {
     }
     set tcs [lmap {seed result} $good {dict get $result tc}]
     lassign [statistics $tcs] mean sigma
-    lappend lines [format "| box TC | -40 to 125 C | %.2f | %.3f | %.2f | %.2f | ppm/C |" {*}[statistics $tcs]]
+    lappend lines [format "| box TC | %s | %.2f | %.3f | %.2f | %.2f | ppm/C |" $span {*}[statistics $tcs]]
     set over [llength [lmap tc $tcs {if {$tc <= $::limit} continue; set tc}]]
     lappend lines "" \
         [format "box TC mean + 3 sigma: %.2f ppm/C" [expr {$mean + 3 * $sigma}]] \
