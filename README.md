@@ -119,8 +119,7 @@ CROSSINGS_TABLE
 
 signoff/pending lists every row not met and every part not built, and CI
 prints it: the real-number model and its agreement row, the model fault, the
-datasheet and the 300-sample mismatch target, which the next step builds, and
-the stretch row psrr_100k, unmet at every corner because PG, the output of a
+datasheet, which the next step builds, and the stretch row psrr_100k, unmet at every corner because PG, the output of a
 Miller-compensated NMOS stage, does not follow VDD at 100 kHz.
 
 ## Commands
@@ -138,7 +137,9 @@ make signoff    # signoff run signoff/kragap.toml
 | `make layout-rules` | LU.b and wide-metal spacing on the built core |
 | `make layout-picture` | doc/kragap_core_layout.png |
 | `make sim` | op, idd and temp at typical by hand, schematic core |
-| `make mismatch-cold` | the 50 seeds of vref_tc_mismatch and their summary |
+| `make mismatch-cold` | the 50 seeds of vref_tc_mismatch over the whole sweep, with build/mismatch_cold/summary.txt and samples.csv |
+| `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
+| `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
 | `make crossings` | every block's shortest bench at the crossings, with the table above |
 
 CI runs `.ci/run`: it installs its packages, builds the netlists, the layout
@@ -150,6 +151,14 @@ and the extraction, measures the layout rules, runs `make test` and then
 | signoff/kragap.toml | the whole reference against the specification's locked rows, with the project's rows for the brown-out, the mismatch TC and the planted start-up fault |
 | signoff/kragap_core.toml | the drawn core: DRC, LVS, its extraction and VREF at every corner, with the planted layout fault |
 | signoff/kragap_crossings.toml | the project's rows at the crossings |
+
+datasheet/datasheet.toml holds the benches of the datasheet's figures that no
+row of the specification covers, the output noise and the 300-seed mismatch.
+CI does not run it. Each mismatch summary lists every failed seed with its
+reason, and its box TC spans the temperatures that its bench simulated. The
+300-seed bench solves only -40, 27 and 125 C, each at the end of an eight-step
+walk from the seed's temperature, because a whole sweep took about 3.7 minutes
+a sample on the shared 8-core machine, which puts 300 samples past two hours.
 
 ## Tools
 
