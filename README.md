@@ -159,6 +159,10 @@ reason, and its box TC spans the temperatures that its bench simulated. The
 300-seed bench solves only -40, 27 and 125 C, each at the end of an eight-step
 walk from the seed's temperature, because a whole sweep took about 3.7 minutes
 a sample on the shared 8-core machine, which puts 300 samples past two hours.
+Where VREF peaks between those temperatures, the three-point box reads low.
+Seeds 1 to 7 were also swept whole in a run that was then stopped, and there
+the three-point box was 0.24 to 1.09 ppm/C lower in three seeds and equal in
+the four where VREF rose with temperature throughout.
 
 ## Tools
 
