@@ -162,7 +162,7 @@ a sample on the shared 8-core machine, which puts 300 samples past two hours.
 Where VREF peaks between those temperatures, the three-point box reads low.
 Seeds 1 to 7 were also swept whole in a run that was then stopped, and there
 the three-point box was 0.24 to 1.09 ppm/C lower in three seeds and equal in
-the four where VREF rose with temperature throughout.
+the four whose VREF extremes lay at -40 and 125 C.
 
 ## Tools
 
