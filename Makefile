@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold model ratio clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise model ratio clean
 
 all: netlist
 
@@ -75,19 +75,52 @@ signoff: netlist extracted
 clean:
 	rm -rf build
 
-# the 50 fixed seeds of the vref_tc_mismatch row, at slow and 2.7 V over -40 to 125 C
+# a long run's summary names its commit, start and length
+RUN_START = start=$$(date +%s); commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')
+RUN_NAME = at commit $$commit, started $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$(( ($$(date +%s) - start + 30) / 60 )) min
+
+# Fixed-seed mismatch at slow_cold of a bench that writes temp.dat, seeds 1 to N, with
+# the summary and samples.csv in the folder given. signoff sim may stop non-zero on a
+# failed sample, so the summary runs anyway: it lists every failed seed with its reason
+# and exits 1.
+define mismatch
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	@$(RUN_START); \
+	signoff sim $(3) $(4) --corner slow_cold --samples $(2) --out build/$(1)/runs > build/$(1)/signoff.log 2>&1; \
+	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/$(1)/signoff.log; \
+	tclsh meas/mismatch_summary.tcl build/$(1)/runs/spec/$(4) $(2) build/$(1) \
+		"signoff sim $(3) $(4) --corner slow_cold --samples $(2) $(RUN_NAME)"
+endef
+
+# the 50 seeds of the vref_tc_mismatch row over the whole sweep, as CI runs them
 mismatch-cold: netlist extracted
-	signoff sim signoff/kragap.toml temp --corner slow_cold > build/mismatch_cold.log 2>&1
-	@mkdir -p build/mismatch_cold
-	tclsh meas/mismatch_cold.tcl build/signoff/kragap.sim.temp/spec/temp 50 | tee build/mismatch_cold/summary.txt
+	$(call mismatch,mismatch_cold,50,signoff/kragap.toml,temp)
+
+# 300 seeds at -40, 27 and 125 C only: 300 whole sweeps would take over two hours here
+mismatch-300: netlist extracted
+	$(call mismatch,mismatch_300,300,datasheet/datasheet.toml,temp_points)
+
+# noise of both outputs at the three corners, outside CI; the summary also names
+# the blocks that signoff simulated as schematics
+NOISE_CORNERS := tt,slow_cold,fast_hot
+noise: netlist extracted
+	@rm -rf build/noise && mkdir -p build/noise
+	@$(RUN_START); \
+	signoff sim datasheet/datasheet.toml noise --corner $(NOISE_CORNERS) --out build/noise/runs > build/noise/signoff.log 2>&1; \
+	echo "signoff sim exited with $$? after $$(( $$(date +%s) - start )) s" | tee -a build/noise/signoff.log; \
+	views=$$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' build/noise/signoff.log); \
+	tclsh meas/noise_summary.tcl build/noise/runs/spec/noise $(NOISE_CORNERS) \
+		"signoff sim datasheet/datasheet.toml noise --corner $(NOISE_CORNERS) $(RUN_NAME); $${views:-signoff named no views}" \
+		> build/noise/summary.txt || { rm -f build/noise/summary.txt; exit 1; }
+	@cat build/noise/summary.txt
 
 # the real-number model fitted to block runs at typical and compared with the transistors
 model: netlist extracted
-	signoff sim signoff/kragap.toml model --corner tt > build/model.log 2>&1 || { cat build/model.log; exit 1; }
-	@cat build/model.log
+	@rm -rf build/model && mkdir -p build/model
+	signoff sim signoff/kragap.toml model --corner tt --out build/model/runs > build/model/signoff.log 2>&1 || { cat build/model/signoff.log; exit 1; }
+	@cat build/model/signoff.log
 
 # the converter's 8-bit code 256 VTEMP / VREF from the model's record, too long a sweep
 # for transistors
 ratio: model
-	tclsh model/ratio.tcl build/signoff/kragap.sim.model/spec/model/tt/model.dat 3.3 build/ratio
-
+	tclsh model/ratio.tcl build/model/runs/spec/model/tt/model.dat 3.3 build/ratio
