@@ -229,3 +229,30 @@ less and shows the core's own bow, which the longer rhigh unit made worse
 *Fix:* rhigh 1u by 5u and R3 169 units, chosen on the drawn core: 0.106% at
 slow_cold, 0.063% at tt and 0.051% at fast_hot (``temp`` through
 ``meas/seeded.tcl`` on the extraction), VTEMP 0.503 V at tt and 27 C.
+
+Model's mirror run held the branch loads too
+--------------------------------------------
+*Seen:* the first model bench at tt put voltage sources on VA, VB, VREFI and
+VTEMPI of the whole kragap_core to read the mirror's branch currents. The
+IPTAT branch read twice the VA branch, the error amplifier's bias was fitted
+negative, and the model's VREF came out at -0.23 V.
+
+*Cause:* the diodes and resistor strings sit inside kragap_core, so each held
+node also drew its own load current, and the ammeters read the PMOS current
+less the load's.
+
+*Fix:* ``model/blocks/mirror.sp`` places the five PMOS pairs on their own, as
+drawn, with MPB feeding kragap_bias as at the top level. The branch ratios
+then sit within 0.05% of one, and the model meets model_vref at 0.80 mV
+(``signoff sim signoff/kragap.toml model --corner tt``).
+
+Followers at zero current in the model's block run
+--------------------------------------------------
+*Seen:* in ``model/blocks/amplifiers.sp`` both followers gave 0 V at every
+temperature, an offset of -1.04 V for VREF.
+
+*Cause:* a unity-gain follower with its input held also has a solution with
+no current in its pair and its output at VSS, and the DC sweep found it.
+
+*Fix:* node sets of 1.0 V on VREF and 0.5 V on VTEMP in the deck. The
+offsets are then -0.36 mV and -0.49 mV at 27 C.
