@@ -63,7 +63,7 @@ sim: netlist
 crossings: netlist extracted
 	-signoff run crossings/crossings.toml > build/crossings.log 2>&1
 	@mkdir -p build/crossings
-	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec signoff/kragap.limits.toml signoff/kragap.toml \
+	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec crossings/crossings.toml signoff/kragap.limits.toml signoff/kragap.toml \
 		| tee build/crossings/crossings.md
 
 test: netlist extracted

@@ -229,3 +229,33 @@ less and shows the core's own bow, which the longer rhigh unit made worse
 *Fix:* rhigh 1u by 5u and R3 169 units, chosen on the drawn core: 0.106% at
 slow_cold, 0.063% at tt and 0.051% at fast_hot (``temp`` through
 ``meas/seeded.tcl`` on the extraction), VTEMP 0.503 V at tt and 27 C.
+
+Loop bench fell back at tt
+--------------------------
+*Seen:* the clean-clone CI run of aec5ce1 gave no phase margin at tt or
+fast_hot: the loop bench had not finished after 30 minutes. Its run log at tt
+showed the operating point falling back to a transient one, and each of the
+seven operating points of the deck took several minutes.
+
+*Cause:* the deck splits PG, VREF and VTEMP at its Tian probes, and the
+seed's node sets name only the nodes of the plain top level. The driven side
+of each probe started at 0 V.
+
+*Fix:* ``meas/seeded.tcl`` gives the far side of each probe the seed's value
+of its node. The deck at tt then reaches every operating point by source
+stepping without a fallback, in 11.5 minutes on a loaded machine, with
+margins of 56.9, 82.7 and 67.2 degrees
+(``signoff sim signoff/kragap.toml loop --corner tt``).
+
+Planted start-up fault read as a crash
+--------------------------------------
+*Seen:* in the same CI run the strong-kick fault left the reference in its
+limit cycle at -40 C, and the brownout post stopped with "never settled", so
+signoff counted no caught fault.
+
+*Cause:* a record that ends outside the 1% band gave an error, not a figure,
+and a crash is no catch.
+
+*Fix:* such a record reads as its own length past t0, a bound that fails
+every settle row because each start-up record runs at least 66 us past t0. A
+record shorter than 50 us past t0 is still refused.

@@ -68,7 +68,23 @@ proc settling {} {
     # t0 from the source's own ramp: at 2.7 V the pin may never quite reach it
     set t0 [expr {$start + $ramp * 2.7 / $supply}]
     set rows [table settle.dat 2]
-    puts [format "settle_us = %.4f" [settleTime [column $rows 0] [column $rows 1] $t0 $final 0.01]]
+    set times [column $rows 0]
+    if {[catch {settleTime $times [column $rows 1] $t0 $final 0.01} settle]} {
+        if {![string match "never settled*" $settle]} {
+            error $settle
+        }
+
+        # An output still outside the band when the record ends settles no sooner
+        # than that, so the record's length past t0 is printed as a bound that
+        # fails every settle row. A record shorter than those rows' 50 us cannot
+        # show a miss, so it is refused.
+        set length [expr {([lindex $times end] - $t0) * 1e6}]
+        if {$length < 50} {
+            error [format "%s, and the record runs only %.3g us past t0" $settle $length]
+        }
+        set settle $length
+    }
+    puts [format "settle_us = %.4f" $settle]
 }
 
 proc loops {} {

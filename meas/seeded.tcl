@@ -131,11 +131,24 @@ if {[catch {
         ".endc" ".end"] \n]\n
     ngspice seed.sp seed.log
     set nodesets {}
-    foreach {node value} [lastPoint seed.raw] {
+    set seeded [lastPoint seed.raw]
+    foreach {node value} $seeded {
         lappend nodesets ".nodeset v($node)=$value"
     }
     if {[llength $nodesets] < 20} {
         error "seed.raw gave [llength $nodesets] node sets"
+    }
+
+    # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
+    # the far side of each probe, the operating point at tt falls back to a
+    # transient one, so that side starts where the seed left the node.
+    if {$bench eq "loop"} {
+        foreach {split node} {xdut.pg_drive xdut.pg xdut.vref_sense vref xdut.vtemp_sense vtemp} {
+            if {![dict exists $seeded $node]} {
+                error "seed.raw has no $node for the probe side $split"
+            }
+            lappend nodesets ".nodeset v($split)=[dict get $seeded $node]"
+        }
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
 

@@ -47,14 +47,19 @@ test post-settle-at-2v7 {the supply ends exactly at 2.7 V, so t0 is the end of t
     list $code $output
 } -result {0 {settle_us = 12.8000}}
 
-test post-settle-flat-zero {a reference that never starts fails} -body {
+test post-settle-flat-zero {a reference that never starts reads as long as its record, past every settle row} -body {
     lassign [post startup settle_flat_zero] code output
-    list $code [string match {*never settled*} $output]
-} -result {1 1}
+    list $code $output
+} -result {0 {settle_us = 141.8182}}
 
-test post-settle-plateau {a core stuck at 0.6 V fails} -body {
+test post-settle-plateau {a core stuck at 0.6 V reads as long as its record} -body {
     lassign [post startup settle_plateau] code output
-    list $code [string match {*never settled*} $output]
+    list $code $output
+} -result {0 {settle_us = 141.8182}}
+
+test post-settle-short {an unsettled record that ends 31.8 us past t0 cannot show a miss, so it fails} -body {
+    lassign [post startup settle_short] code output
+    list $code [string match {*never settled*runs only 31.8 us past t0*} $output]
 } -result {1 1}
 
 test post-loop-known {three loops, one unwrapped a turn up} -body {
