@@ -257,5 +257,5 @@ signoff counted no caught fault.
 and a crash is no catch.
 
 *Fix:* such a record reads as its own length past t0, a bound that fails
-every settle row because each start-up record runs at least 66 us past t0. A
+every settle row because each start-up record runs at least 62 us past t0. A
 record shorter than 50 us past t0 is still refused.
