@@ -256,3 +256,33 @@ no current in its pair and its output at VSS, and the DC sweep found it.
 
 *Fix:* node sets of 1.0 V on VREF and 0.5 V on VTEMP in the deck. The
 offsets are then -0.36 mV and -0.49 mV at 27 C.
+
+Loop bench fell back at tt
+--------------------------
+*Seen:* the clean-clone CI run of aec5ce1 gave no phase margin at tt or
+fast_hot: the loop bench had not finished after 30 minutes. Its run log at tt
+showed the operating point falling back to a transient one, and each of the
+seven operating points of the deck took several minutes.
+
+*Cause:* the deck splits PG, VREF and VTEMP at its Tian probes, and the
+seed's node sets name only the nodes of the plain top level. The driven side
+of each probe started at 0 V.
+
+*Fix:* ``meas/seeded.tcl`` gives the far side of each probe the seed's value
+of its node. The deck at tt then reaches every operating point by source
+stepping without a fallback, in 11.5 minutes on a loaded machine, with
+margins of 56.9, 82.7 and 67.2 degrees
+(``signoff sim signoff/kragap.toml loop --corner tt``).
+
+Planted start-up fault read as a crash
+--------------------------------------
+*Seen:* in the same CI run the strong-kick fault left the reference in its
+limit cycle at -40 C, and the brownout post stopped with "never settled", so
+signoff counted no caught fault.
+
+*Cause:* a record that ends outside the 1% band gave an error, not a figure,
+and a crash is no catch.
+
+*Fix:* such a record reads as its own length past t0, a bound that fails
+every settle row because each start-up record runs at least 62 us past t0. A
+record shorter than 50 us past t0 is still refused.
