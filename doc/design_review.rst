@@ -5,8 +5,7 @@ The plan was reviewed before design work for ordinary operation at typical,
 limits and mode changes, and the budgets, and later for its verification.
 Rows 13 to 19 come from a review of the first landed design, read as a
 designer would and run at the crossings. Each row gives the failing case, its
-severity, the fix and the test or run that covers it. Runs marked *later
-step* have not been run yet; their parts are listed in ``signoff/pending``.
+severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -37,17 +36,22 @@ step* have not been run yet; their parts are listed in ``signoff/pending``.
      - A model of VBE(T) without the NF(T) factor is off by about 7.7 mV at
        the ends of the range against the 2 mV model row.
      - misses a row
-     - VBE(T) scaled by NF(T)/NF, EA and XIS fitted to block simulations.
-     - ``model`` at tt, *later step*
+     - VBE(T) scaled by NF(T)/NF, with ΔVBE = NF(T)·VT·ln N, and NF, TNF,
+       EA, XIS and N fitted to the core's ports fed at fixed currents
+       (TNF 1.69e-4/K, N 7.998). The model then stays within 0.80 mV of the
+       transistors' VREF and 0.88 mV of their VTEMP.
+     - ``model`` at tt in ``signoff run signoff/kragap.toml``
    * - 4
      - The spread budget recomputes to 12.6 mV (ΔVBE gain 7.5, a 100 um²
        pair, MP1 to MP3 all contributing), 1.9 standard errors of a
        50-sample sigma from the 15 mV limit.
      - costs margin
      - 6, 48 and 6 separate npn13G2 instances, amplifier pair and load of
-       400 um² or more each, core sources of 200 um² or more.
-     - ``vref_sigma``, 50 samples in CI; ``tests/netlist.test`` counts the
-       npn units
+       400 um² or more each, core sources of 200 um² or more. The npn
+       groups later went to 24, 192 and 24 units (doc/failures.rst).
+     - ``vref_sigma``, 50 samples in CI (6.44 mV at 27 C);
+       ``make mismatch-300`` (5.83 mV at 27 C, 300 samples);
+       ``tests/netlist.test`` counts the npn units
    * - 5
      - At slow_cold the supply ends exactly at 2.7 V, so a search for the
        2.7 V crossing finds nothing behind the 1 ohm source.
@@ -74,7 +78,8 @@ step* have not been run yet; their parts are listed in ``signoff/pending``.
        partly cancel; the opposed pairings reach 35 ppm/C for the core alone.
      - misses ``vref_tc`` at a crossing
      - Both opposed pairings are run as crossings of the temperature bench.
-     - ``temp`` at hbt wcs with res bcs and the reverse, *later step*
+     - ``temp`` at hbt wcs with res bcs and the reverse, at 2.7 and 3.6 V
+       (``make crossings``): 31.1 to 33.1 ppm/C
    * - 8
      - The core adds gm·R1 of about 0.27 to the loop, so an error amplifier
        with a 1 MHz gain-bandwidth leaves PSRR at 1 kHz near the 45 dB limit.
