@@ -9,14 +9,10 @@
 set here [file dirname [file normalize [info script]]]
 package require csv
 
+source [file join $here kragap_meas.tcl]
+
 proc slurp {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::kragap::meas::ReadText $path file
 }
 
 # min and max of every [[spec]] in the configuration files given
