@@ -8,7 +8,10 @@ kragap supply rejection
 
 vsupply supply 0 dc {vdd} ac 1
 
-* meas/post.tcl psrr reads psrr.dat: rejection at 1 kHz and 100 kHz, and VA
+* meas/post.tcl psrr reads psrr.dat: rejection at 1 kHz and 100 kHz, and VA.
+* The whole curve (frequency, rejection in dB) goes to psrr_curve.dat for the
+* datasheet plots. It is swept after psrr.dat is written, so the two figures
+* still come from their own single-point runs.
 .control
 set num_threads=1
 op
@@ -20,5 +23,12 @@ set at1k_text = "$&at1k"
 ac lin 1 100k 100k
 let at100k = -db(v(vref))
 echo "$at1k_text $&at100k $va_text" > psrr.dat
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+ac dec 20 1 100meg
+let psrr_db = -db(v(vref))
+wrdata psrr_curve.dat psrr_db
 .endc
 .end
