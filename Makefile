@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold plots clean
 
 all: netlist
 
@@ -44,6 +44,15 @@ build/extracted/kragap_core_selft.spice: build/layout/kragap_core.gds build/netl
 # the layout picture of the datasheet and README, committed
 layout-picture: build/layout/kragap_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/kragap_core_layout.png
+
+# The datasheet plots, committed, from the benches' tables of a signoff run (make
+# signoff) and the mismatch and ratio tables. They need matplotlib from Debian's
+# python3-matplotlib, so they run on /usr/bin/python3 and not on $(PYTHON_EXE).
+PLOTS_RUN ?= build/signoff/kragap/spec
+plots:
+	@/usr/bin/python3 -c 'import matplotlib' 2> /dev/null || { echo "make plots needs Debian's python3-matplotlib for /usr/bin/python3"; exit 1; }
+	/usr/bin/python3 doc/plots.py $(PLOTS_RUN) --mismatch build/mismatch_300/samples.csv \
+		--ratio build/ratio/ratio.dat --out doc/plots
 
 # LU.b and the wide-metal spacing, measured by the project's own script
 layout-rules: build/layout/kragap_core.gds

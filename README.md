@@ -140,6 +140,7 @@ make signoff    # signoff run signoff/kragap.toml
 | `make sim` | op, idd and temp at typical by hand, schematic core |
 | `make mismatch-cold` | the 50 seeds of vref_tc_mismatch and their summary |
 | `make crossings` | every block's shortest bench at the crossings, with the table above |
+| `make plots` | the datasheet plots in doc/plots/ from a signoff run's tables (PLOTS_RUN, by default that of `make signoff`), the mismatch samples and the ratio table, with /usr/bin/python3 and Debian's python3-matplotlib |
 
 CI runs `.ci/run`: it installs its packages, builds the netlists, the layout
 and the extraction, measures the layout rules, runs `make test` and then
