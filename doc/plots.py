@@ -18,7 +18,11 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "fast_hot": "tab:red"}
 SAMPLE_COLUMNS = ["seed", "vref_m40", "vref_27", "vref_125", "box_tc_ppm",
                   "vtemp_m40", "vtemp_27", "vtemp_125", "status"]
-LOOPS = {"core": "core loop (error amplifier)", "vref": "VREF follower", "vtemp": "VTEMP follower"}
+LOOPS = {
+    "core": ("core loop (error amplifier)", "core_pm_deg"),
+    "vref": ("VREF follower", "vref_buf_pm_deg"),
+    "vtemp": ("VTEMP follower", "vtemp_buf_pm_deg"),
+}
 LARGEST_PNG = 100_000
 
 
@@ -125,6 +129,18 @@ def read_ratio(path):
     for supply in supplies.values():
         supply.sort()
     return supplies
+
+
+# one figure from the "name = value" lines that a bench's post printed
+def read_figure(path, name):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as log:
+        for line_number, line in enumerate(log, 1):
+            words = line.split()
+            if len(words) == 3 and words[0] == name and words[1] == "=":
+                return number(path, line_number, words[2])
+    raise PlotError(f"{path}: no line '{name} = ...'")
 
 
 def read_png(path):
@@ -322,9 +338,12 @@ class Plots:
         return draw
 
     def loop(self, name):
+        title, margin = LOOPS[name]
         curves = {}
+        margins = {}
         for corner in CORNERS:
             curves[corner] = self.attempt(read_curve, self.bench_file("loop", corner, f"loop_{name}.dat"), 3)
+            margins[corner] = self.attempt(read_figure, self.bench_file("loop", corner, "command.log"), margin)
 
         def draw():
             figure, (upper, lower) = self.figure(2, 1, sharex=True)
@@ -332,14 +351,14 @@ class Plots:
                 # whole turns taken off, as post.tcl does before it reads the margin
                 turns = round(rows[0][2] / 360)
                 phases = [phase - 360 * turns for phase in column(rows, 2)]
-                label = corner_label(self.corners, corner)
+                label = f"{corner_label(self.corners, corner)}, margin {margins[corner]:.1f} deg"
                 upper.semilogx(column(rows, 0), column(rows, 1), color=COLOURS[corner], label=label)
                 lower.semilogx(column(rows, 0), phases, color=COLOURS[corner], label=label)
             upper.axhline(0, color="black", linewidth=0.6)
             lower.axhline(-180, color="black", linewidth=0.6)
             upper.set_ylabel("gain (dB)")
-            upper.set_title(f"Loop gain and phase, {LOOPS[name]}", fontsize=10)
-            upper.legend(fontsize=7)
+            upper.set_title(f"Loop gain and phase, {title}", fontsize=10)
+            lower.legend(fontsize=7, loc="lower left")
             lower.set_ylabel("phase (deg)")
             lower.set_xlabel("frequency (Hz)")
             for axes in (upper, lower):
@@ -355,12 +374,16 @@ class Plots:
 
         def draw():
             figure, panels = self.figure(1, 2, sharey=True)
-            for axes, bench, ramp in zip(panels, ("startup_fast", "startup_slow"), ("10 us", "1 ms")):
+            # the fast panel is cut to the first 50 us of its 150 us record so the ramp can be seen
+            for axes, bench, title, shown in zip(panels, ("startup_fast", "startup_slow"),
+                                                 ("10 us supply ramp, first 50 us", "1 ms supply ramp"), (50, None)):
                 for corner in CORNERS:
                     rows = records[bench, corner]
                     axes.plot([time * 1e6 for time in column(rows, 0)], column(rows, 1),
                               color=COLOURS[corner], label=corner_label(self.corners, corner))
-                axes.set_title(f"{ramp} supply ramp", fontsize=9)
+                if shown:
+                    axes.set_xlim(0, shown)
+                axes.set_title(title, fontsize=9)
                 axes.set_xlabel("time (us)")
                 axes.grid(True, alpha=0.3)
             panels[0].set_ylabel("VREF (V)")
