@@ -131,6 +131,15 @@ def read_ratio(path):
     return supplies
 
 
+# the posts refuse a run whose operating point fell back to a transient one, and so do the plots
+def check_log(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path, errors="replace") as log:
+        if "Transient op started" in log.read():
+            raise PlotError(f"{path}: an operating point fell back to a transient one")
+
+
 # one figure from the "name = value" lines that a bench's post printed
 def read_figure(path, name):
     if not os.path.isfile(path):
@@ -229,6 +238,10 @@ class Plots:
             return None
 
     def bench_file(self, bench, corner, name):
+        log = os.path.join(self.spec, bench, corner, "run.log")
+        if log not in self.read:
+            self.read.append(log)
+            self.attempt(check_log, log)
         path = os.path.join(self.spec, bench, corner, name)
         self.read.append(path)
         return path
@@ -267,12 +280,12 @@ class Plots:
                 pick = min if key == "min" else max
                 values = [pick(sample[f"vref_{suffix}"] for sample in samples) for suffix in ("m40", "27", "125")]
                 axes.plot(temperatures, values, linestyle="none", marker=marker, color="black",
-                          label=f"slow_cold mismatch, {word} of {len(samples)}")
+                          label=f"slow_cold mismatch,\n{word} of {len(samples)}")
             axes.set_xlabel("temperature (C)")
             axes.set_ylabel("VREF (V)")
             axes.set_title("VREF against temperature", fontsize=10)
             axes.grid(True, alpha=0.3)
-            axes.legend(fontsize=7)
+            axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
             source = f"{self.run}; {describe_file(self.mismatch)}, {len(samples)} of {total} samples with status ok"
             return self.save(figure, "vref_temp.png", source)
         return draw
