@@ -141,6 +141,7 @@ make signoff    # signoff run signoff/kragap.toml
 | `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
 | `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
 | `make crossings` | every block's shortest bench at the crossings, with the table above |
+| `make plots` | the datasheet plots in doc/plots/ from a signoff run's tables (PLOTS_RUN, by default that of `make signoff`), the mismatch samples and the ratio table, with /usr/bin/python3 and Debian's python3-matplotlib |
 
 CI runs `.ci/run`: it installs its packages, builds the netlists, the layout
 and the extraction, measures the layout rules, runs `make test` and then
