@@ -2,7 +2,7 @@
 
 kragap is a buffered bandgap voltage reference with a matched PTAT temperature
 output for IHP SG13G2. It gives VREF near 1.042 V and VTEMP near 0.503 V at
-27 C (1.62 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C, each output
+27 C (1.66 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C, each output
 driving 20 kOhm in parallel with 5 pF. It serves the 8-bit converter of a
 temperature-sensor chip. All devices are sg13_hv MOS, npn13G2, rppd and rhigh,
 with cap_cmim for compensation.
@@ -98,18 +98,59 @@ at 3.3 V and 27 C; slow_cold is ss with worst-case resistors, capacitors and
 bipolars at 2.7 V and -40 C; fast_hot is ff with best-case ones at 3.6 V and
 125 C.
 
-RESULTS_TABLE
+| row | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| VREF at the corner (V) | 1.04203 | 1.04533 | 1.03557 | 0.95 to 1.15 |
+| VREF box TC, -40 to 125 C (ppm/C) | 9.61 | 15.38 | 18.21 | 60 at most |
+| line regulation, 2.7 to 3.6 V (mV/V) | 0.056 | 0.033 | 0.122 | 3 at most |
+| PSRR at 1 kHz (dB) | 56.6 | 55.0 | 58.2 | 45 at least |
+| PSRR at 100 kHz (dB), stretch | 16.6 | 15.0 | 18.1 | 30 at least, unmet |
+| VTEMP at 27 C (V) | 0.50281 | 0.50806 | 0.49649 | 0.45 to 0.55 |
+| VTEMP deviation from its line (% of span) | 0.063 | 0.106 | 0.051 | 0.3 at most |
+| settling, 10 us supply ramp (us) | 2.48 | 0.32 | 3.17 | 50 at most |
+| settling, 1 ms supply ramp (us) | 0 | 0 | 0 | 50 at most |
+| recovery after a brown-out to 0 V (us) | 2.69 | 2.21 | 2.33 | 50 at most |
+| same at tt and -40 C (us) | 3.52 | | | 50 at most |
+| core loop phase margin (deg) | FIG_CORE_TT | FIG_CORE_SC | FIG_CORE_FH | 45 at least |
+| VREF follower phase margin (deg) | FIG_VREF_TT | FIG_VREF_SC | FIG_VREF_FH | 45 at least |
+| VTEMP follower phase margin (deg) | FIG_VTEMP_TT | FIG_VTEMP_SC | FIG_VTEMP_FH | 45 at least |
+| supply current at 3.3 V and 27 C (uA) | 238.15 | | | 350 at most |
+| model against transistors, VREF (mV) | FIG_MODEL_VREF | | | 2 at most |
+| model against transistors, VTEMP (mV) | FIG_MODEL_VTEMP | | | 2, the project's |
+| model's VREF at 27 C (V) | FIG_MODEL_27 | | | 1.00 to 1.10, the project's |
+| model's box TC (ppm/C) | FIG_MODEL_TC | | | 60, the project's |
+
+doc/datasheet.rst gives these figures with their minimum and maximum over
+the crossings, the noise, the converter's view from the model and the
+typical curves.
 
 A settling time of 0 us means that VREF was already within 1% of its
 operating point when the supply reached 2.7 V. Settling is measured against
-the operating point at the same corner and final supply, and a record that
-ends outside 1% of it fails. Every post refuses a run whose operating point
+the operating point at the same corner and final supply. A record that
+ends outside 1% of it reads as its own length past t0, at least 62 us, so it
+fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
 state (doc/failures.rst).
 
 ### Mismatch at slow, 2.7 V, over temperature
 
-MISMATCH_TABLE
+| figure | 50 samples, whole sweep (CI) | 300 samples, -40, 27 and 125 C (`make mismatch-300`) |
+|---|---|---|
+| VREF sigma at -40 C (mV) | 5.42 | 4.88 |
+| VREF sigma at 27 C (mV) | 6.44 | 5.83 |
+| VREF sigma at 125 C (mV) | 8.02 | 7.31 |
+| VTEMP sigma at 27 C (mV) | 7.09 | 6.71 |
+| box TC mean (ppm/C) | 18.88 | 19.42 |
+| box TC sigma (ppm/C) | 12.31 | 12.29 |
+| box TC mean + 3 sigma (ppm/C) | 55.80 | 56.27 |
+| samples above 60 ppm/C | 1 of 50 (62.5) | 5 of 300 (largest 67.1) |
+| failed samples | 0 | 0 |
+
+The 50 samples are those of the rows vref_sigma and vref_tc_mismatch in the
+CI run, summarised by meas/mismatch_summary.tcl; the 300 are the run of
+`make mismatch-300` at commit 497a095 (51 min). Both are untrimmed. The
+specification's row judges mean + 3 sigma against 60 ppm/C, which both sets
+meet; single samples above it wait for the single-point trim of R2.
 
 ### Crossings
 
