@@ -110,7 +110,7 @@ of crossings/crossings.toml.
      - at commit 75a502f, 2026-12-25 12:39 UTC, 5 min
    * - model
      - ``make model`` and ``make ratio``
-     - RUN_MODEL
+     - at commit e479e50, 2026-12-25 14:45 UTC, 8 min
 
 Electrical characteristics
 --------------------------
@@ -128,7 +128,40 @@ samples over the whole sweep. ``make mismatch-300`` runs 300 samples at
 exactly -40, 27 and 125 C, so its box TC is taken over those three points; on
 seeds 1 to 7 it read up to 1.1 ppm/C below the box of the whole sweep.
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 50 samples, whole sweep (run CI)
+     - 300 samples, three temperatures (run mismatch-300)
+   * - VREF sigma at -40, 27 and 125 C (mV)
+     - 5.42, 6.44, 8.02
+     - 4.88, 5.83, 7.31
+   * - VREF mean at 27 C (mV)
+     - 1047.4
+     - 1048.2
+   * - VTEMP sigma at -40, 27 and 125 C (mV)
+     - 6.11, 7.09, 8.59
+     - 5.73, 6.71, 8.19
+   * - VTEMP range at 27 C (mV)
+     - 494.3 to 530.1
+     - 492.2 to 533.3
+   * - box TC mean and sigma (ppm/C)
+     - 18.88, 12.31
+     - 19.42, 12.29
+   * - box TC mean + 3 sigma (ppm/C)
+     - 55.80
+     - 56.27
+   * - samples above 60 ppm/C
+     - 1 (62.5)
+     - 5 (largest 67.1)
+   * - failed samples
+     - 0
+     - 0
+
+The specification judges the mean + 3 sigma of the box TC against 60 ppm/C,
+and both sets meet it. The single samples above 60 ppm/C wait for the
+single-point trim of R2, which is not part of this IP.
 
 Noise
 -----
@@ -138,16 +171,58 @@ Output noise from ``.noise`` with both outputs loaded as in the application
 the rppd strings make thermal noise in the kit's models and add 6% of the
 power at 1 kHz.
 
-NOISE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output
+     - density at 1 kHz (nV/√Hz)
+     - 0.1 to 10 Hz (uV rms)
+     - 10 Hz to 100 kHz (uV rms)
+   * - tt
+     - VREF
+     - 461.1
+     - 37.1
+     - 99.7
+   * - tt
+     - VTEMP
+     - 520.8
+     - 41.8
+     - 112.6
+   * - slow_cold
+     - VREF
+     - 406.8
+     - 31.8
+     - 90.9
+   * - slow_cold
+     - VTEMP
+     - 470.9
+     - 36.7
+     - 105.1
+   * - fast_hot
+     - VREF
+     - 535.0
+     - 44.6
+     - 111.6
+   * - fast_hot
+     - VTEMP
+     - 584.8
+     - 48.7
+     - 122.0
+
+At 1 Hz at tt the error amplifier's input pair gives about 61% of VREF's noise
+power and the core's PMOS sources 23%. The rms noise from 0.1 to 10 Hz is
+below 0.05 mV at every corner, a hundredth of the converter's 4 mV LSB.
 
 Converter view
 --------------
 
 The converter's code is 256·VTEMP/VREF. From the real-number model at tt
-(run model), the code runs from RATIO_LOW at -40 C to RATIO_HIGH at 125 C,
-RATIO_SLOPE LSB/C. Its largest deviation from its straight line is RATIO_LINE
-LSB, and no supply from 2.7 to 3.6 V moves it by more than RATIO_SHIFT LSB from
-the code at 3.3 V.
+(run model), the code runs from 96.15 at -40 C to 163.84 at 125 C, 0.410
+LSB/C, so one LSB is 2.44 C. Its largest deviation from its straight line is
+0.096 LSB, and no supply from 2.7 to 3.6 V moves it by more than 0.003 LSB
+from the code at 3.3 V. The model's supply dependence comes from the line
+bench, which holds the ratio's two outputs within 0.12 mV/V at every corner.
 
 Real-number model
 -----------------
@@ -160,7 +235,62 @@ amplifier's offset, the followers' offsets and the line regulation. Its
 parameters are fitted by model/bench.tcl to block simulations at the same
 corner, never to VREF(T) of the whole reference. Icarus runs it.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value at tt (run model)
+     - limit
+   * - largest |model - transistors| of VREF, -40 to 125 C
+     - 0.80 mV, at 125 C
+     - 2 mV (specification)
+   * - largest |model - transistors| of VTEMP, -40 to 125 C
+     - 0.88 mV, at 125 C
+     - 2 mV (project)
+   * - model's VREF at 27 C
+     - 1.04204 V
+     - 1.00 to 1.10 V (project)
+   * - model's box TC of VREF
+     - 14.06 ppm/C
+     - 60 ppm/C (project)
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - fitted value
+     - from
+   * - NF, TNF
+     - 1.0236, 1.69e-4 /K
+     - Q1 at 0.9, 1.0 and 1.1 times its PTAT current, 16 temperatures
+   * - EA, XIS
+     - 0.998 eV, 2.94
+     - the same run
+   * - N (Q2 over Q1)
+     - 7.998
+     - VB - VA against current
+   * - R1, R2, R3 at 27 C
+     - 11.036, 83.889, 100.822 kOhm
+     - the port voltages against current
+   * - branch ratios VB, VREFI, VTEMPI over VA
+     - 1.0000, 0.9997, 1.0001
+     - the mirror's pairs at the loop's drain voltages
+   * - error amplifier offset at 27 C
+     - 42.5 uV
+     - the amplifier in an ideal loop at PG, gain 3.7e5
+   * - follower offsets at 27 C
+     - -0.36 mV (VREF), -0.49 mV (VTEMP)
+     - the followers at their inputs' levels with 20 kOhm loads
+   * - line regulation
+     - 0.056 mV/V (VREF), 0.041 mV/V (VTEMP)
+     - the line bench
+
+The model's VREF falls below the transistors' at both ends of the range, by
+0.24 mV at -40 C and 0.80 mV at 125 C, and within 0.1 mV between -10 and
+80 C. The cause of the hot end's share was not isolated. ``tests/faults/r2_count_slip.patch`` gives R2
+the unit count of R3 in the schematic and the layout alike; LVS still
+matches, the core-port run fits R2 at 93.27 kOhm, and the model's box TC
+reads 143.8 ppm/C, which fails its row (signoff's faults check).
 
 Typical curves
 --------------
