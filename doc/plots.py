@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 import matplotlib
@@ -256,8 +257,10 @@ class Plots:
 
     # every figure names its run and generator at the foot
     def save(self, figure, name, source):
-        figure.text(0.01, 0.01, f"doc/plots.py from {source}", fontsize=6, color="dimgray")
-        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        # a long source is wrapped so that the whole of it stays on the picture
+        foot = textwrap.wrap(f"doc/plots.py from {source}", width=150)
+        figure.text(0.01, 0.01, "\n".join(foot), fontsize=6, color="dimgray")
+        figure.tight_layout(rect=(0, 0.03 * len(foot), 1, 1))
         path = os.path.join(self.out, name)
         figure.savefig(path, dpi=100, metadata={"Software": None})
         plt.close(figure)

@@ -89,11 +89,33 @@ core with the project's own script (layout/layout_rules.py, klayout.db), as
 well as the kit's deck inside signoff. Its last run on the core found no
 violation; the farthest N+ area lies 2.1 um from a substrate tie.
 
+## Real-number model
+
+model/kragap.sv is a real-number SystemVerilog model of VREF and VTEMP
+against temperature and supply, written as the core's equations: the kit's
+diode law with NF(T) = NF·(1 + TNF·(T - 27 C)), ΔVBE = NF(T)·VT·ln N at the
+core's unit counts, the resistor strings with their own temperature
+coefficients (R3 with its rhigh share), the mirror's branch ratios, the
+error amplifier's and followers' offsets, and the line regulation. The
+model bench (model/bench.tcl, bench model of signoff/kragap.toml, at tt)
+runs the block decks of model/blocks/ through signoff's header and
+netlist, fits the parameters with model/fit.tcl, runs the model in Icarus
+(real ports and $ln only; Verilator would add a C++ build for a few lines
+of arithmetic), runs the whole reference's temperature sweep on
+transistors and prints the largest difference. No parameter is fitted to
+the whole reference's VREF(T). `make ratio` turns the model's record into
+the converter's 8-bit code 256·VTEMP/VREF over temperature and supply
+(doc/datasheet.rst). The planted fault tests/faults/r2_count_slip.patch
+gives R2 the unit count of R3; the model's box TC row fails with it.
+
 ## Results
 
-Every figure below comes from `signoff run` on the configuration named, as
-CI runs it, with the drawn core extracted (capacitance only) and the other
-blocks as schematics, unless the view says otherwise. Corners: tt is typical
+Every figure below comes from `signoff run signoff/kragap.toml` in the
+clean-clone CI run of commit 0eebe8f (started 2026-12-25 15:09 UTC), with
+the drawn core extracted (capacitance only) and the other blocks as
+schematics; signoff names that view "schematic" because five of the six
+cells are. The four model rows are the model bench of the same run: the
+real-number model against the transistors at tt. Corners: tt is typical
 at 3.3 V and 27 C; slow_cold is ss with worst-case resistors, capacitors and
 bipolars at 2.7 V and -40 C; fast_hot is ff with best-case ones at 3.6 V and
 125 C.
@@ -111,14 +133,14 @@ bipolars at 2.7 V and -40 C; fast_hot is ff with best-case ones at 3.6 V and
 | settling, 1 ms supply ramp (us) | 0 | 0 | 0 | 50 at most |
 | recovery after a brown-out to 0 V (us) | 2.69 | 2.21 | 2.33 | 50 at most |
 | same at tt and -40 C (us) | 3.52 | | | 50 at most |
-| core loop phase margin (deg) | FIG_CORE_TT | FIG_CORE_SC | FIG_CORE_FH | 45 at least |
-| VREF follower phase margin (deg) | FIG_VREF_TT | FIG_VREF_SC | FIG_VREF_FH | 45 at least |
-| VTEMP follower phase margin (deg) | FIG_VTEMP_TT | FIG_VTEMP_SC | FIG_VTEMP_FH | 45 at least |
+| core loop phase margin (deg) | 56.9 | 60.9 | 51.0 | 45 at least |
+| VREF follower phase margin (deg) | 82.7 | 79.9 | 80.1 | 45 at least |
+| VTEMP follower phase margin (deg) | 67.2 | 67.1 | 64.6 | 45 at least |
 | supply current at 3.3 V and 27 C (uA) | 238.15 | | | 350 at most |
-| model against transistors, VREF (mV) | FIG_MODEL_VREF | | | 2 at most |
-| model against transistors, VTEMP (mV) | FIG_MODEL_VTEMP | | | 2, the project's |
-| model's VREF at 27 C (V) | FIG_MODEL_27 | | | 1.00 to 1.10, the project's |
-| model's box TC (ppm/C) | FIG_MODEL_TC | | | 60, the project's |
+| model against transistors, VREF (mV) | 0.80 | | | 2 at most |
+| model against transistors, VTEMP (mV) | 0.88 | | | 2, the project's |
+| model's VREF at 27 C (V) | 1.04204 | | | 1.00 to 1.10, the project's |
+| model's box TC (ppm/C) | 14.06 | | | 60, the project's |
 
 doc/datasheet.rst gives these figures with their minimum and maximum over
 the crossings, the noise, the converter's view from the model and the
@@ -159,9 +181,11 @@ CROSSINGS_TABLE
 ### Open items
 
 signoff/pending lists every row not met and every part not built, and CI
-prints it: the real-number model and its agreement row, the model fault, the
-datasheet, which the next step builds, and the stretch row psrr_100k, unmet at every corner because PG, the output of a
-Miller-compensated NMOS stage, does not follow VDD at 100 kHz.
+prints it. It holds one row: the stretch row psrr_100k, unmet at every corner
+because PG, the output of a Miller-compensated NMOS stage, does not follow
+VDD at 100 kHz; an error amplifier with a VDD-referenced output stage is
+later work. The single-point trim of R2 and its register are not part of
+this IP yet.
 
 ## Commands
 
@@ -181,6 +205,8 @@ make signoff    # signoff run signoff/kragap.toml
 | `make mismatch-cold` | the 50 seeds of vref_tc_mismatch over the whole sweep, with build/mismatch_cold/summary.txt and samples.csv |
 | `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
 | `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
+| `make model` | the model bench at tt alone: block runs, the fit, the model in Icarus and the transistors' sweep, in build/model/ |
+| `make ratio` | the converter's code 256·VTEMP/VREF from the model's record over temperature and supply, in build/ratio/ |
 | `make crossings` | every block's shortest bench at the crossings, with the table above |
 | `make plots` | the datasheet plots in doc/plots/ from a signoff run's tables (PLOTS_RUN, by default that of `make signoff`), the mismatch samples and the ratio table, with /usr/bin/python3 and Debian's python3-matplotlib |
 
@@ -215,6 +241,8 @@ the four whose VREF extremes lay at -40 and 125 C.
 | xschem | leaf netlists |
 | Magic | the core layout and its extraction (through signoff) |
 | KLayout's Python module ($PYTHON_EXE) | resistor marks, the layout rule script, the layout picture |
+| Icarus Verilog (iverilog, vvp) | the real-number model, model/kragap.sv, in the model bench |
+| /usr/bin/python3 with Debian's python3-matplotlib | `make plots` only; CI does not run it |
 | Tcl 8.6 with tcllib and tcltest | measurements, the bench runner and their tests |
 | GNU make | the targets above |
 | signoff | the project's sign-off |
