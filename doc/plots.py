@@ -258,7 +258,7 @@ class Plots:
     # every figure names its run and generator at the foot
     def save(self, figure, name, source):
         # a long source is wrapped so that the whole of it stays on the picture
-        foot = textwrap.wrap(f"doc/plots.py from {source}", width=150)
+        foot = textwrap.wrap(f"doc/plots.py from {source}", width=120)
         figure.text(0.01, 0.01, "\n".join(foot), fontsize=6, color="dimgray")
         figure.tight_layout(rect=(0, 0.03 * len(foot), 1, 1))
         path = os.path.join(self.out, name)
