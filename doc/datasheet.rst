@@ -98,19 +98,19 @@ of crossings/crossings.toml.
      - made
    * - CI
      - ``signoff run signoff/kragap.toml``
-     - RUN_CI
+     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations
    * - crossings
      - ``make crossings``
      - RUN_CROSSINGS
    * - mismatch-300
      - ``make mismatch-300``
-     - at commit 497a095, 2026-12-25 12:45 UTC, 51 min
+     - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min
    * - noise
      - ``make noise``
-     - at commit 75a502f, 2026-12-25 12:39 UTC, 5 min
+     - at commit 0eebe8f (README edits uncommitted), 2026-12-25 15:46 UTC, 7 min
    * - model
      - ``make model`` and ``make ratio``
-     - at commit e479e50, 2026-12-25 14:45 UTC, 8 min
+     - at commit 0eebe8f, 2026-12-25 15:11 UTC, 35 min beside CI
 
 Electrical characteristics
 --------------------------
@@ -295,7 +295,55 @@ reads 143.8 ppm/C, which fails its row (signoff's faults check).
 Typical curves
 --------------
 
-PLOTS
+The curves below were drawn by ``make plots`` (doc/plots.py) at commit
+43e592b, which changes nothing of the design from 0eebe8f, from the tables
+that the benches of the CI run wrote
+(``make plots PLOTS_RUN=build/signoff/kragap/spec`` of that run), from
+``build/mismatch_300/samples.csv`` of run mismatch-300 and from
+``build/ratio/ratio.dat`` of run model. Each picture names its sources at
+its foot.
+
+VREF against temperature at the three corners, with the lowest and highest
+VREF of the 300 mismatch samples at -40, 27 and 125 C (run CI, run
+mismatch-300):
+
+.. image:: plots/vref_temp.png
+
+VTEMP against temperature, and its deviation from its best straight line in
+percent of its span (run CI). The spike at 27 C at tt is the sweep's start
+point, solved as a separate operating point: VTEMP there reads 0.17 mV below
+its neighbours, and the tt figure of 0.063% includes it (0.056% without it).
+
+.. image:: plots/vtemp_temp.png
+
+The converter's code 256·VTEMP/VREF from the model, as its deviation from the
+straight line fitted at 3.3 V, at each supply from 2.7 to 3.6 V (run model):
+
+.. image:: plots/ratio_error.png
+
+Supply rejection at VREF (run CI). The dip to about -5 dB near 1 MHz lies
+near the core loop's unity-gain frequency; its cause was not isolated:
+
+.. image:: plots/psrr.png
+
+Loop gain and phase of the core loop and of both followers (run CI):
+
+.. image:: plots/loop_core.png
+
+.. image:: plots/loop_vref.png
+
+.. image:: plots/loop_vtemp.png
+
+VREF at start-up on a 10 us and a 1 ms supply ramp from 0 V (run CI). VREF
+overshoots to 1.2 to 1.4 V while the supply ramps, a shape whose cause was
+not isolated; settling is counted from the supply reaching 2.7 V:
+
+.. image:: plots/startup.png
+
+Histograms of VREF at 27 C and of the box TC over 300 samples at slow_cold
+(run mismatch-300):
+
+.. image:: plots/mismatch_hist.png
 
 Layout
 ------
