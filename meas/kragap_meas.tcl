@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime phaseMargin
+    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime phaseMargin runScript
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -58,6 +58,21 @@ proc ::kragap::meas::checkSpan {temperatures from to} {
     if {[lindex $temperatures 0] != $from || [lindex $temperatures end] != $to} {
         error "sweep runs from [lindex $temperatures 0] to [lindex $temperatures end] C, not $from to $to C"
     }
+}
+
+# The command line of a summary script: SCRIPT's arguments, as many as USAGE
+# names, go to COMMAND; a wrong count exits 2 with the usage, an error exits 1
+# with its message; otherwise COMMAND's result is returned.
+proc ::kragap::meas::runScript {script usage command} {
+    if {[llength $::argv] != [llength $usage]} {
+        puts stderr "usage: $script [join $usage]"
+        exit 2
+    }
+    if {[catch {{*}$command {*}$::argv} result]} {
+        puts stderr "$script: $result"
+        exit 1
+    }
+    return $result
 }
 
 proc ::kragap::meas::ReadText {path what} {

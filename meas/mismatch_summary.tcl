@@ -145,14 +145,7 @@ proc summary {folder count output run} {
     return [llength $failed]
 }
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: mismatch_summary.tcl FOLDER COUNT OUTPUT RUN"
-    exit 2
-}
-if {[catch {summary {*}$argv} failures]} {
-    puts stderr "mismatch_summary.tcl: $failures"
-    exit 1
-}
+set failures [runScript mismatch_summary.tcl {FOLDER COUNT OUTPUT RUN} summary]
 if {$failures > 0} {
     puts stderr "mismatch_summary.tcl: failed samples: $failures"
     exit 1

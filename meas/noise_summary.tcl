@@ -3,6 +3,9 @@
 # post printed into each corner folder of signoff sim.
 #   noise_summary.tcl FOLDER CORNER,CORNER... RUN
 
+set here [file dirname [file normalize [info script]]]
+source [file join $here kragap_meas.tcl]
+
 set figures {
     vref_noise_1k_nv vref_noise_01_10_uv vref_noise_10_100k_uv
     vtemp_noise_1k_nv vtemp_noise_01_10_uv vtemp_noise_10_100k_uv
@@ -59,11 +62,4 @@ proc summary {folder corners run} {
     puts [join $lines \n]
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: noise_summary.tcl FOLDER CORNER,CORNER... RUN"
-    exit 2
-}
-if {[catch {summary {*}$argv} message]} {
-    puts stderr "noise_summary.tcl: $message"
-    exit 1
-}
+::kragap::meas::runScript noise_summary.tcl {FOLDER CORNER,CORNER... RUN} summary
