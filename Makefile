@@ -68,12 +68,14 @@ sim: netlist
 	done
 
 # every bench at the crossings beside the sign-off corners, outside CI; the table
-# goes to build/crossings/crossings.md, misses and near misses marked
+# goes to build/crossings/crossings.md, misses and near misses marked; a cell
+# with no value fails the target
 crossings: netlist extracted
 	-signoff run crossings/crossings.toml > build/crossings.log 2>&1
 	@mkdir -p build/crossings
-	tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec crossings/crossings.toml signoff/kragap.limits.toml signoff/kragap.toml \
-		| tee build/crossings/crossings.md
+	@status=0; tclsh meas/crossings.tcl build/signoff/kragap_crossing_sweep/spec crossings/crossings.toml \
+		signoff/kragap.limits.toml signoff/kragap.toml > build/crossings/crossings.md || status=$$?; \
+		cat build/crossings/crossings.md; exit $$status
 
 test: netlist extracted
 	tclsh tests/all.tcl

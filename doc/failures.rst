@@ -286,3 +286,24 @@ and a crash is no catch.
 *Fix:* such a record reads as its own length past t0, a bound that fails
 every settle row because each start-up record runs at least 62 us past t0. A
 record shorter than 50 us past t0 is still refused.
+
+Loop bench timed out at three crossings
+---------------------------------------
+*Seen:* ``make crossings`` at 9d00372 (started 2026-12-25 18:31 UTC) gave no
+phase margin at hbt_best_res_worst_low, hbt_best_res_worst_high and
+hbt_worst_res_best_high: the loop deck had not finished after signoff's
+default 30 minutes. The target still exited 0, because its table went
+through ``tee``, which hid the table script's own failure ("51 cells have no
+value").
+
+*Cause:* at 27 C each of the deck's seven operating points is reached only
+by source stepping, after Newton's method, dynamic and true gmin stepping
+have failed. One of them took 152 s, with two runs sharing the machine, at
+hbt_best_res_worst_low (40 s by source stepping alone), and about 5 minutes
+with eight runs sharing the machine. The cold crossings converge at once and
+the hot ones by gmin stepping. The deck's solver settings were left as they
+are, because source stepping alone is untried at the hot corners.
+
+*Fix:* the sweep's loop bench has 60 minutes (crossings/crossings.toml), and
+the target writes its table to a file and exits with the table script's
+status, so a cell with no value fails ``make crossings``.
