@@ -101,7 +101,7 @@ of crossings/crossings.toml.
      - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations
    * - crossings
      - ``make crossings``
-     - RUN_CROSSINGS
+     - at commit fa7ca02, 2026-12-25 20:17 UTC, 105 min; the loop margin at hbt_worst_res_best_high from ``signoff sim crossings/crossings.toml loop --corner hbt_worst_res_best_high`` after it (README, Crossings)
    * - mismatch-300
      - ``make mismatch-300``
      - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min
@@ -118,7 +118,142 @@ Electrical characteristics
 Typical figures are at tt. Minimum and maximum are over tt, slow_cold and
 fast_hot, then over the crossings where a crossing goes further.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - run, view
+   * - VREF
+     - 
+     - 1.0335
+     - 1.0420
+     - 1.0526
+     - V
+     - CI, schematic with the core extracted; crossings (min at crossing hbt_best_res_worst_low, max at crossing hbt_worst_res_best_high)
+   * - VREF box TC
+     - -40 to 125 C
+     - 
+     - 9.6
+     - 33.1
+     - ppm/C
+     - CI, schematic with the core extracted; crossings (max at crossing hbt_best_res_worst_low)
+   * - line regulation
+     - 2.7 to 3.6 V
+     - 
+     - 0.056
+     - 0.122
+     - mV/V
+     - CI, schematic with the core extracted
+   * - PSRR at 1 kHz
+     - 
+     - 55.0
+     - 56.6
+     - 
+     - dB
+     - CI, schematic with the core extracted; crossings (min at crossing ss_cold_high_supply)
+   * - PSRR at 100 kHz (stretch, unmet)
+     - limit 30 dB
+     - 14.9
+     - 16.6
+     - 
+     - dB
+     - CI, schematic with the core extracted; crossings (min at crossing ss_cold_high_supply)
+   * - VTEMP
+     - 27 C
+     - 0.4965
+     - 0.5028
+     - 0.5081
+     - V
+     - CI, schematic with the core extracted
+   * - VTEMP slope
+     - -40 to 125 C
+     - 1.655
+     - 1.665
+     - 1.674
+     - mV/C
+     - CI, schematic with the core extracted
+   * - VTEMP deviation from its line
+     - -40 to 125 C, of span
+     - 
+     - 0.063
+     - 0.140
+     - %
+     - CI, schematic with the core extracted; crossings (max at crossing ss_best_passives_cold)
+   * - settling, 10 us supply ramp
+     - to 1% of VREF
+     - 
+     - 2.48
+     - 3.19
+     - us
+     - CI, schematic with the core extracted; crossings (max at crossing hbt_best_res_worst_high)
+   * - settling, 1 ms supply ramp
+     - to 1% of VREF
+     - 
+     - 0.00
+     - 0.00
+     - us
+     - CI, schematic with the core extracted
+   * - recovery after a brown-out to 0 V
+     - to 1% of VREF
+     - 
+     - 2.69
+     - 3.53
+     - us
+     - CI, schematic with the core extracted; crossings (max at crossing ss_best_passives_cold)
+   * - core loop phase margin
+     - 
+     - 50.1
+     - 56.9
+     - 61.7
+     - deg
+     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+   * - VREF follower phase margin
+     - 
+     - 75.1
+     - 82.7
+     - 87.7
+     - deg
+     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+   * - VTEMP follower phase margin
+     - 
+     - 63.2
+     - 67.2
+     - 69.0
+     - deg
+     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+   * - supply current
+     - tt, 3.3 V, 27 C, loads included
+     - 
+     - 238
+     - 
+     - uA
+     - CI, schematic with the core extracted
+   * - VREF noise density
+     - 1 kHz
+     - 406.8
+     - 461.1
+     - 535.0
+     - nV/√Hz
+     - noise, schematic with the core extracted
+   * - VREF noise
+     - 0.1 to 10 Hz
+     - 31.8
+     - 37.1
+     - 44.6
+     - uV rms
+     - noise, schematic with the core extracted
+   * - VREF noise
+     - 10 Hz to 100 kHz
+     - 90.9
+     - 99.7
+     - 111.6
+     - uV rms
+     - noise, schematic with the core extracted
 
 Mismatch
 --------

@@ -307,3 +307,30 @@ are, because source stepping alone is untried at the hot corners.
 *Fix:* the sweep's loop bench has 60 minutes (crossings/crossings.toml), and
 the target writes its table to a file and exits with the table script's
 status, so a cell with no value fails ``make crossings``.
+
+*Seen again:* ``make crossings`` at fa7ca02 (started 2026-12-25 20:17 UTC)
+finished the loop deck at 15 of 17 crossings. At hbt_worst_res_best_high
+(tt, bipolar wcs, resistor bcs, 3.6 V, 27 C) all four attempts fell back,
+and at hbt_best_res_worst_high (bipolar bcs, resistor wcs) three fell back
+before the 60 minutes ran out. signoff then gives none of a row's figures, so
+the three margin columns read "no value" at every crossing; the 15 figures
+are in each run's command.log.
+
+*Cause:* node sets hold only in a deck's first operating point, and in the
+loop deck it was that first ``op`` that fell back; the six ac analyses after
+it, with no node sets, converged by source stepping. Run alone, that
+operating point fell back with the seed's node sets (112 s) and converged by
+source stepping without them (25 s). Without node sets the same ``op``
+converged, to the VREF of the op bench, at seven other crossings from -40 to
+125 C in 8 to 29 s.
+
+*Fix:* the loop deck tries first without the seed's node sets
+(``meas/seeded.tcl``). At hbt_worst_res_best_high the whole deck then took
+2.6 minutes, with margins of 56.6, 81.9 and 67.8 deg (``signoff sim
+crossings/crossings.toml loop --corner hbt_worst_res_best_high``), and that
+crossing is now a row of signoff/kragap_crossings.toml.
+
+*Still open:* at hbt_best_res_worst_high every operating point of the loop
+deck falls back without node sets too, and the first one with them
+(``signoff sim`` as above, stopped after its second attempt). It stays in
+signoff/pending with no figure.

@@ -5,9 +5,11 @@
 # reach the closed loop's operating point by Newton's method from zero, and gmin or
 # source stepping alone fails at some corners and samples (doc/failures.rst). Where
 # the deck's operating point still falls back to a transient one, the deck is run
-# again with the next pivoting and shunt settings below, at most four times. The
-# node sets and settings only guide the solver: the figures rest on the deck's own
-# operating point, and post.tcl refuses a log in which it fell back to a transient.
+# again with the next settings below, at most four times (five for the loop deck,
+# which tries first without the node sets).
+# The node sets and settings only guide the solver: the figures rest on the deck's
+# own operating point, and post.tcl refuses a log in which it fell back to a
+# transient or whose core carries no current.
 #   seeded.tcl BENCH [POST]
 
 set here [file dirname [file normalize [info script]]]
@@ -15,12 +17,13 @@ set root [file dirname $here]
 source [file join $here deck.tcl]
 namespace import ::kragap::deck::*
 
-# solver settings tried in turn; the first is the fixture's own
+# tried in turn: whether the deck takes the seed's node sets, and solver settings;
+# the first is the fixture's own
 set attempts {
-    {}
-    {.options pivrel=0.05}
-    {.options pivrel=0.2}
-    {.options pivrel=0.1 rshunt=1e13}
+    {1 {}}
+    {1 {.options pivrel=0.05}}
+    {1 {.options pivrel=0.2}}
+    {1 {.options pivrel=0.1 rshunt=1e13}}
 }
 
 # node voltages at the last point of an ascii raw file, device-internal nodes left out
@@ -101,6 +104,15 @@ if {[catch {
         error "seed.raw gave [llength $nodesets] node sets"
     }
 
+    # Node sets hold only in a deck's first operating point, so the loop deck's six
+    # ac analyses reach theirs without them. Its first one fell back with them at
+    # tt with bipolar wcs and resistor bcs, 3.6 V and 27 C, whatever the pivoting,
+    # and converged without them there and at seven other crossings from -40 to
+    # 125 C (doc/failures.rst); so the loop deck tries first without them.
+    if {$bench eq "loop"} {
+        set attempts [linsert $attempts 0 {0 {}}]
+    }
+
     # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
     # the far side of each probe, the operating point at tt falls back to a
     # transient one, so that side starts where the seed left the node.
@@ -127,16 +139,21 @@ if {[catch {
             default {lappend deck $line}
         }
     }
-    set control [lsearch -exact $deck ".control"]
-    if {$control < 0} {
+    if {[lsearch -exact $deck ".control"] < 0} {
         error "benches/$bench.sp has no .control section"
     }
-    foreach settings $attempts {
-        spit run.sp [join [linsert $deck $control $settings] \n]\n
+    foreach attempt $attempts {
+        lassign $attempt seededNodes settings
+        set lines $deck
+        if {!$seededNodes} {
+            set lines [lsearch -all -inline -not -exact $lines ".include seed_nodeset.spice"]
+        }
+        set control [lsearch -exact $lines ".control"]
+        spit run.sp [join [linsert $lines $control $settings] \n]\n
         if {![catch {ngspice run.sp run.log} message]} {
             break
         }
-        if {[string first "fell back" $message] < 0 || $settings eq [lindex $attempts end]} {
+        if {[string first "fell back" $message] < 0 || $attempt eq [lindex $attempts end]} {
             error $message
         }
         file rename -force run.log run_[llength [glob -nocomplain run_*.log]].log
