@@ -98,7 +98,7 @@ of crossings/crossings.toml.
      - made
    * - CI
      - ``signoff run signoff/kragap.toml``
-     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations
+     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations; again at e5a594f, 2026-12-25 22:30 UTC, 66 min, with the same figures
    * - crossings
      - ``make crossings``
      - at commit fa7ca02, 2026-12-25 20:17 UTC, 105 min; the loop margin at hbt_worst_res_best_high from ``signoff sim crossings/crossings.toml loop --corner hbt_worst_res_best_high`` after it (README, Crossings)

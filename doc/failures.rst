@@ -328,7 +328,10 @@ converged, to the VREF of the op bench, at seven other crossings from -40 to
 (``meas/seeded.tcl``). At hbt_worst_res_best_high the whole deck then took
 2.6 minutes, with margins of 56.6, 81.9 and 67.8 deg (``signoff sim
 crossings/crossings.toml loop --corner hbt_worst_res_best_high``), and that
-crossing is now a row of signoff/kragap_crossings.toml.
+crossing is now three rows of signoff/kragap_crossings.toml. In the
+clean-clone CI run of e5a594f the deck converged on its first attempt at tt,
+slow_cold and fast_hot, in 3.5, 3.7 and 1.3 minutes (11.5 at tt before), with
+the margins of before.
 
 *Still open:* at hbt_best_res_worst_high every operating point of the loop
 deck falls back without node sets too, and the first one with them

@@ -107,8 +107,9 @@ if {[catch {
     # Node sets hold only in a deck's first operating point, so the loop deck's six
     # ac analyses reach theirs without them. Its first one fell back with them at
     # tt with bipolar wcs and resistor bcs, 3.6 V and 27 C, whatever the pivoting,
-    # and converged without them there and at seven other crossings from -40 to
-    # 125 C (doc/failures.rst); so the loop deck tries first without them.
+    # and converged without them; run alone without them, it also converged at seven
+    # other crossings from -40 to 125 C (doc/failures.rst). So the loop deck tries
+    # first without them.
     if {$bench eq "loop"} {
         set attempts [linsert $attempts 0 {0 {}}]
     }
