@@ -101,7 +101,7 @@ of crossings/crossings.toml.
      - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations; again at e5a594f, 2026-12-25 22:30 UTC, 66 min, with the same figures
    * - crossings
      - ``make crossings``
-     - at commit fa7ca02, 2026-12-25 20:17 UTC, 105 min; the loop margin at hbt_worst_res_best_high from ``signoff sim crossings/crossings.toml loop --corner hbt_worst_res_best_high`` after it (README, Crossings)
+     - at commit 6be9b06, 2026-12-26 00:58 UTC, 66 min (README, Crossings)
    * - mismatch-300
      - ``make mismatch-300``
      - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min

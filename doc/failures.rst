@@ -333,7 +333,42 @@ clean-clone CI run of e5a594f the deck converged on its first attempt at tt,
 slow_cold and fast_hot, in 3.5, 3.7 and 1.3 minutes (11.5 at tt before), with
 the margins of before.
 
-*Still open:* at hbt_best_res_worst_high every operating point of the loop
-deck falls back without node sets too, and the first one with them
-(``signoff sim`` as above, stopped after its second attempt). It stays in
-signoff/pending with no figure.
+*Left open then:* at hbt_best_res_worst_high every operating point of the
+loop deck fell back without node sets too, and the first one with them
+(``signoff sim`` as above, stopped after its second attempt). It stood in
+signoff/pending with no figure; the next note gives its fix.
+
+Loop deck's source stepping stalled at the start-up
+---------------------------------------------------
+*Seen:* at hbt_best_res_worst_high (tt, bipolar bcs, resistor wcs, 3.6 V,
+27 C) the loop deck's first ``op``, run alone without node sets, failed
+Newton's method, dynamic and true gmin stepping, then source stepping, and
+fell back to a transient operating point (39 s). The op bench at the same
+crossing converged by source stepping.
+
+*Cause:* a DC sweep of the supply from 0 to 3.6 V in 5 mV steps, in the
+same deck, converged at every point and showed the obstacle: between 0.445
+and 0.450 V the reference starts, and its DC solution jumps (PG from 0.17 V
+to 0.7 mV, VA from 6 mV to 0.34 V). Source stepping scales the supply the
+same way, but each of its steps may take only itl2 Newton iterations, 50 by
+default. The jump took more, so every step across it failed. Whether a deck
+gets across then depends on where its steps fall: with the probes' 0 V
+sources replaced by 1 mOhm resistors, the same ``op`` converged. With itl2
+raised to 200 or 500 it converged by source stepping, in 39 and 97 s, to
+the sweep's VREF of 1.033528 V. Tried on that ``op`` alone and not kept:
+rshunt 1e9 (converged, but moved VREF by 3.7 mV), fixed source steps (20,
+180 and 720 steps failed), no gmin stepping with the seed's node sets
+(source stepping still failed), and node sets on the devices' internal nodes (ngspice
+ignores them: those nodes do not exist when node sets are read).
+
+*Fix:* the loop deck sets itl2=500 (benches/loop.sp). At
+hbt_best_res_worst_high it then converged on its first attempt, without
+node sets and with no fallback, in about 6 minutes, with margins of 57.5,
+83.2 and 66.2 deg (``signoff sim crossings/crossings.toml loop --corner
+hbt_best_res_worst_high``, 2026-12-26 00:51 UTC). At tt its seven operating
+points converged by dynamic gmin stepping, with the margins of before, 56.9,
+82.7 and 67.2 deg (``signoff sim signoff/kragap.toml loop --corner tt``).
+The crossing is now three rows of signoff/kragap_crossings.toml. The other
+decks keep ngspice's 50: their operating points converged at every corner
+and crossing in the runs named in README, and the raised limit is untried
+in them.

@@ -178,57 +178,53 @@ the single-point trim of R2.
 
 ### Crossings
 
-`make crossings` at commit fa7ca02 (started 2026-12-25 20:17 UTC, 105
+`make crossings` at commit 6be9b06 (started 2026-12-26 00:58 UTC, 66
 min) ran the shortest bench of each block at the 17 crossings of
 crossings/crossings.toml, with the core extracted, and wrote
-build/crossings/crossings.md. A figure outside its row's limit would read
-"miss" and one within 10% of it "near": none does. The loop deck failed at
-two crossings, so signoff gave none of the three margin rows' figures and
-the target failed. The margins below are taken from each loop run's own
-command.log of that run (a); the one at hbt_worst_res_best_high is from
-`signoff sim crossings/crossings.toml loop --corner
-hbt_worst_res_best_high` after meas/seeded.tcl was changed to try the loop
-deck first without node sets (b). At hbt_best_res_worst_high the loop
-deck's operating point still falls back, so there is no margin there (c);
-that crossing stands in signoff/pending. doc/failures.rst has both.
+build/crossings/crossings.md, which is the table below. A figure outside
+its row's limit would read "miss" and one within 10% of it "near": none
+does. Every bench reached its operating point on its first attempt at
+every crossing: no run log of the sweep shows a transient operating point
+or a retry. The loop deck at hbt_best_res_worst_high converged only after
+its source steps were allowed 500 Newton iterations (doc/failures.rst,
+"Loop deck's source stepping stalled at the start-up"); the run before it,
+at fa7ca02, had no margin there.
 
 | corner | vref | vref_tc | vtemp_linearity | psrr_1k | core_loop_margin | vref_buffer_margin | vtemp_buffer_margin | settle_ramp_10us | brownout_recovery |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_typical | 1.042 | 9.116 | 0.09845 | 56.71 | 56.71 (a) | 82.4 (a) | 66.81 (a) | 2.473 | 2.853 |
-| fs_typical | 1.042 | 9.822 | 0.05452 | 56.52 | 57.2 (a) | 83.04 (a) | 67.59 (a) | 2.479 | 2.54 |
-| sf_slow_cold | 1.045 | 15.36 | 0.07697 | 55.33 | 59.47 (a) | 79.86 (a) | 67.03 (a) | 0.6016 | 3.486 |
-| fs_slow_cold | 1.045 | 15.29 | 0.06109 | 55.13 | 59.89 (a) | 80.44 (a) | 67.74 (a) | 0.3098 | 2.504 |
-| sf_fast_hot | 1.036 | 17.82 | 0.1069 | 58.06 | 52.03 (a) | 79.84 (a) | 64.01 (a) | 3.166 | 2.308 |
-| fs_fast_hot | 1.036 | 17.94 | 0.03759 | 57.88 | 52.56 (a) | 80.49 (a) | 64.98 (a) | 3.187 | 2.212 |
-| fs_cold | 1.041 | 9.49 | 0.03357 | 56.51 | 54.89 (a) | 78.37 (a) | 66.33 (a) | 2.516 | 3.323 |
-| ss_best_passives_cold | 1.038 | 17.77 | 0.1404 | 57.93 | 50.08 (a) | 75.12 (a) | 63.21 (a) | 0.6577 | 3.531 |
-| ff_worst_passives_hot | 1.048 | 15.48 | 0.09057 | 55.24 | 61.69 (a) | 87.68 (a) | 69.01 (a) | 3.153 | 1.538 |
-| ff_hot_low_supply | 1.035 | 18.57 | 0.05526 | 58.01 | 50.9 (a) | 80.66 (a) | 64.88 (a) | 0.6385 | 2.022 |
-| ss_cold_high_supply | 1.045 | 15.8 | 0.1127 | 54.99 | 61.15 (a) | 79.98 (a) | 67.57 (a) | 3.176 | 2.595 |
-| tt_cold_low_supply | 1.041 | 9.88 | 0.08129 | 56.63 | 54.55 (a) | 78.09 (a) | 65.78 (a) | 0.6616 | 3.521 |
-| tt_hot_low_supply | 1.04 | 9.545 | 0.05295 | 56.31 | 57.77 (a) | 84.61 (a) | 67.17 (a) | 0.6369 | 1.518 |
-| hbt_worst_res_best_low | 1.053 | 31.1 | 0.06638 | 57.12 | 56.41 (a) | 82.21 (a) | 67.76 (a) | 0.5904 | 1.915 |
-| hbt_best_res_worst_low | 1.033 | 33.06 | 0.0466 | 56.08 | 57.25 (a) | 83.5 (a) | 66.03 (a) | 0.6375 | 2.416 |
-| hbt_worst_res_best_high | 1.053 | 31.08 | 0.08269 | 57.14 | 56.58 (b) | 81.86 (b) | 67.76 (b) | 3.151 | 2.567 |
-| hbt_best_res_worst_high | 1.034 | 32.69 | 0.04968 | 56.09 | no value (c) | no value (c) | no value (c) | 3.188 | 2.614 |
+| sf_typical | 1.042 | 9.116 | 0.09845 | 56.71 | 56.71 | 82.4 | 66.81 | 2.473 | 2.853 |
+| fs_typical | 1.042 | 9.822 | 0.05452 | 56.52 | 57.2 | 83.04 | 67.59 | 2.479 | 2.54 |
+| sf_slow_cold | 1.045 | 15.36 | 0.07697 | 55.33 | 59.46 | 79.85 | 67.03 | 0.6016 | 3.486 |
+| fs_slow_cold | 1.045 | 15.29 | 0.06109 | 55.13 | 59.89 | 80.44 | 67.74 | 0.3098 | 2.504 |
+| sf_fast_hot | 1.036 | 17.82 | 0.1069 | 58.06 | 52.03 | 79.84 | 64.01 | 3.166 | 2.308 |
+| fs_fast_hot | 1.036 | 17.94 | 0.03759 | 57.88 | 52.56 | 80.49 | 64.98 | 3.187 | 2.212 |
+| fs_cold | 1.041 | 9.49 | 0.03357 | 56.51 | 54.89 | 78.37 | 66.33 | 2.516 | 3.323 |
+| ss_best_passives_cold | 1.038 | 17.77 | 0.1404 | 57.93 | 50.08 | 75.12 | 63.21 | 0.6577 | 3.531 |
+| ff_worst_passives_hot | 1.048 | 15.48 | 0.09057 | 55.24 | 61.69 | 87.68 | 69.01 | 3.153 | 1.538 |
+| ff_hot_low_supply | 1.035 | 18.57 | 0.05526 | 58.01 | 50.9 | 80.66 | 64.88 | 0.6385 | 2.022 |
+| ss_cold_high_supply | 1.045 | 15.8 | 0.1127 | 54.99 | 61.15 | 79.98 | 67.57 | 3.176 | 2.595 |
+| tt_cold_low_supply | 1.041 | 9.88 | 0.08129 | 56.63 | 54.54 | 78.08 | 65.77 | 0.6616 | 3.521 |
+| tt_hot_low_supply | 1.04 | 9.545 | 0.05295 | 56.31 | 57.77 | 84.61 | 67.17 | 0.6369 | 1.518 |
+| hbt_worst_res_best_low | 1.053 | 31.1 | 0.06638 | 57.12 | 56.41 | 82.21 | 67.76 | 0.5904 | 1.915 |
+| hbt_best_res_worst_low | 1.033 | 33.06 | 0.0466 | 56.08 | 57.25 | 83.5 | 66.03 | 0.6375 | 2.416 |
+| hbt_worst_res_best_high | 1.053 | 31.08 | 0.08269 | 57.14 | 56.58 | 81.86 | 67.76 | 3.151 | 2.567 |
+| hbt_best_res_worst_high | 1.034 | 32.69 | 0.04968 | 56.09 | 57.46 | 83.2 | 66.23 | 3.188 | 2.614 |
 
 Of these, signoff/kragap_crossings.toml, which CI runs, holds the
 brown-out at fs_cold, where the limit cycle was found, and the three
-margins at hbt_worst_res_best_high, where the loop deck failed. PSRR at
-100 kHz, the stretch row, reads 14.9 dB (ss_cold_high_supply) to 18.1 dB
-(ff_hot_low_supply) in the psrr runs of the same sweep, below its 30 dB at
-every crossing.
+margins at hbt_worst_res_best_high and at hbt_best_res_worst_high, where
+the loop deck failed before. PSRR at 100 kHz, the stretch row, reads 14.9
+dB (ss_cold_high_supply) to 18.1 dB (ff_hot_low_supply) in the psrr runs
+of the same sweep, below its 30 dB at every crossing.
 
 ### Open items
 
 signoff/pending lists every row not met and every part not built, and CI
-prints it. It holds two rows. The stretch row psrr_100k is unmet at every
+prints it. It holds one row. The stretch row psrr_100k is unmet at every
 corner, because PG, the output of a Miller-compensated NMOS stage, does not
 follow VDD at 100 kHz; an error amplifier with a VDD-referenced output stage
-is later work. The crossing hbt_best_res_worst_high (tt with bipolar bcs and
-resistor wcs, 3.6 V, 27 C) has no loop margin, because the loop deck's
-operating point falls back to a transient one there (Crossings above). The
-single-point trim of R2 and its register are not part of this IP yet.
+is later work. The single-point trim of R2 and its register are not part
+of this IP yet.
 
 ## Commands
 
