@@ -154,12 +154,13 @@ severity, the fix and the test or run that covers it.
        point from a power-up at the same corner and sample, with stricter
        pivoting, and retries other solver settings before giving up. The
        loop deck tries first without node sets, and its source steps may
-       take 500 Newton iterations, enough to cross the jump of the DC
+       take 200 Newton iterations, enough to cross the jump of the DC
        solution where the reference starts, near 0.45 V of supply.
      - tcltest ``post-op-fallback``, ``post-op-zero-current``,
        ``post-temp-zero-current``, ``post-op-no-log``; every signoff run;
        ``make crossings`` at 6be9b06, in which no bench fell back or retried
-       at any crossing
+       at any crossing; ``signoff sim crossings/crossings.toml loop`` after
+       the limit went from 500 to 200, likewise
    * - 15
      - At sf, 3.3 V the hot half of the temperature sweep started from a
        fallback state: 13.95 ppm/C and 0.170% printed where separate

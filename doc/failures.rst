@@ -355,11 +355,12 @@ default. The jump took more, so every step across it failed. Whether a deck
 gets across then depends on where its steps fall: with the probes' 0 V
 sources replaced by 1 mOhm resistors, the same ``op`` converged. With itl2
 raised to 200 or 500 it converged by source stepping, in 39 and 97 s, to
-the sweep's VREF of 1.033528 V. Tried on that ``op`` alone and not kept:
+the sweep's VREF of 1.033528 V; with 100 it still fell back. Tried on that ``op`` alone and not kept:
 rshunt 1e9 (converged, but moved VREF by 3.7 mV), fixed source steps (20,
 180 and 720 steps failed), no gmin stepping with the seed's node sets
-(source stepping still failed), and node sets on the devices' internal nodes (ngspice
-ignores them: those nodes do not exist when node sets are read).
+(source stepping still failed), and node sets on the devices' internal
+nodes (ngspice ignores them: those nodes do not exist when node sets are
+read).
 
 *Fix:* the loop deck sets itl2=500 (benches/loop.sp). At
 hbt_best_res_worst_high it then converged on its first attempt, without
@@ -372,3 +373,17 @@ The crossing is now three rows of signoff/kragap_crossings.toml. The other
 decks keep ngspice's 50: their operating points converged at every corner
 and crossing in the runs named in README, and the raised limit is untried
 in them.
+
+*Seen again:* in the clean-clone CI run of 489d624 the loop deck at
+slow_cold took 13.7 minutes, against 3.7 in that of e5a594f. Each of its
+seven operating points there is reached by source stepping, and with
+itl2=500 every step that fails runs up to 500 iterations before it is cut.
+The first operating point of that deck, run alone with three runs sharing
+the machine, took 27, 43 and 82 s with itl2 of 50, 200 and 500.
+
+*Fix:* the loop deck sets itl2=200, the smallest tried that takes the jump.
+``signoff sim crossings/crossings.toml loop`` at all 17 crossings
+(2026-12-26 03:20 UTC, 13 minutes) then converged on the first attempt
+everywhere, with no fallback and no retry; the longest deck took 6 minutes
+(ss_best_passives_cold, 14 with 500 in ``make crossings`` at 6be9b06), and
+every margin is within 0.02 deg of that sweep's.

@@ -189,7 +189,10 @@ every crossing: no run log of the sweep shows a transient operating point
 or a retry. The loop deck at hbt_best_res_worst_high converged only after
 its source steps were allowed 500 Newton iterations (doc/failures.rst,
 "Loop deck's source stepping stalled at the start-up"); the run before it,
-at fa7ca02, had no margin there.
+at fa7ca02, had no margin there. The deck now allows 200, which is faster;
+`signoff sim crossings/crossings.toml loop` at all 17 crossings (2026-12-26
+03:20 UTC) then gave every margin within 0.02 deg of the table's, each on
+its first attempt.
 
 | corner | vref | vref_tc | vtemp_linearity | psrr_1k | core_loop_margin | vref_buffer_margin | vtemp_buffer_margin | settle_ramp_10us | brownout_recovery |
 |---|---|---|---|---|---|---|---|---|---|
