@@ -98,7 +98,7 @@ of crossings/crossings.toml.
      - made
    * - CI
      - ``signoff run signoff/kragap.toml``
-     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations; again at e5a594f, 2026-12-25 22:30 UTC, 66 min, and at 489d624, 2026-12-26 02:08 UTC, 68 min, with the same figures
+     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations; again at e5a594f, 2026-12-25 22:30 UTC, 66 min, at 489d624, 2026-12-26 02:08 UTC, 68 min, and at d196ce9, 2026-12-26 03:34 UTC, 61 min, with the same figures
    * - crossings
      - ``make crossings``
      - at commit 6be9b06, 2026-12-26 00:58 UTC, 66 min (README, Crossings)

@@ -386,4 +386,5 @@ the machine, took 27, 43 and 82 s with itl2 of 50, 200 and 500.
 (2026-12-26 03:20 UTC, 13 minutes) then converged on the first attempt
 everywhere, with no fallback and no retry; the longest deck took 6 minutes
 (ss_best_passives_cold, 14 with 500 in ``make crossings`` at 6be9b06), and
-every margin is within 0.02 deg of that sweep's.
+every margin is within 0.02 deg of that sweep's. In the clean-clone CI run
+of d196ce9 the loop deck took 5.6 minutes at slow_cold and 4.9 at tt.

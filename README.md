@@ -112,9 +112,9 @@ gives R2 the unit count of R3; the model's box TC row fails with it.
 
 Every figure below comes from `signoff run signoff/kragap.toml` in the
 clean-clone CI run of commit 0eebe8f (started 2026-12-25 15:09 UTC), and
-those of e5a594f (started 2026-12-25 22:30 UTC, 66 min) and 489d624
-(started 2026-12-26 02:08 UTC, 68 min) gave the same, with the drawn core
-extracted (capacitance only) and the other blocks as
+those of e5a594f (started 2026-12-25 22:30 UTC, 66 min), 489d624
+(started 2026-12-26 02:08 UTC, 68 min) and d196ce9 (started 2026-12-26
+03:34 UTC, 61 min) gave the same, with the drawn core extracted (capacitance only) and the other blocks as
 schematics; signoff names that view "schematic" because five of the six
 cells are. The four model rows are the model bench of the same run: the
 real-number model against the transistors at tt. Corners: tt is typical
