@@ -53,7 +53,9 @@ proc npn_array {x0 y0} {
     set pitch_x 5.80
     set pitch_y 6.21
 
-    # e1 e2 e3 are the emitter returns of Q1 Q2 Q3, joined to vss only at its terminal
+    # e1 e2 e3 are the emitter returns of Q1 Q2 Q3, joined to vss only at its terminal;
+    # dummy emitters stay open, because a dummy with every terminal on vss keeps
+    # ngspice's Newton iteration from converging
     set base_net {D VSS 1 VA 2 QB2 3 QB3}
     set emitter_net {D VSS 1 e1 2 e2 3 e3}
     set track {VA -1.23 e1 -0.82 e2 -0.41 e3 0 VSS 0.41 QB2 0.82 QB3 1.23}
@@ -82,8 +84,12 @@ proc npn_array {x0 y0} {
             set base [dict get $base_net $kind]
             set emitter [dict get $emitter_net $kind]
             cut via2 [expr {$cx + [dict get $track $base]}] [expr {$cy + 1.595}]
-            cut via2 [expr {$cx + [dict get $track $emitter]}] $cy
-            foreach net [list $base $emitter] {
+            set nets [list $base]
+            if {$kind ne "D"} {
+                cut via2 [expr {$cx + [dict get $track $emitter]}] $cy
+                lappend nets $emitter
+            }
+            foreach net $nets {
                 if {![dict exists $lowest "$i $net"]} {
                     dict set lowest "$i $net" $cy
                 }

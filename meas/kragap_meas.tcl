@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime phaseMargin runScript
+    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime stepResponse overshoot phaseMargin runScript
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -219,6 +219,66 @@ proc ::kragap::meas::settleTime {times values t0 final tolerance} {
         }
     }
     return [expr {max(0.0, $last - $t0) * 1e6}]
+}
+
+# Response to supply edges that start at the times in edges: the largest
+# deviation from reference over the record, and for each edge the time from its
+# start to the last moment outside band (absolute) before the next edge. A
+# segment that ends outside the band never recovered, which is an error.
+proc ::kragap::meas::stepResponse {times values reference edges band} {
+    CheckPairs $times $values
+    if {$band <= 0} {
+        error "recovery needs a positive band"
+    }
+    if {[llength $edges] == 0 || [lsort -real $edges] ne $edges} {
+        error "edges must be given in order"
+    }
+    if {[lindex $edges 0] <= [lindex $times 0] || [lindex $edges end] >= [lindex $times end]} {
+        error "an edge lies outside the record"
+    }
+    set peak 0.0
+    foreach value $values {
+        set peak [expr {max($peak, abs($value - $reference))}]
+    }
+
+    set recoveries {}
+    foreach start $edges end [concat [lrange $edges 1 end] [list [lindex $times end]]] {
+        set last $start
+        set inside {}
+        foreach time $times value $values {
+            if {$time < $start || $time > $end} {
+                continue
+            }
+            if {abs($value - $reference) > $band} {
+                set last $time
+                set inside 0
+            } else {
+                set inside 1
+            }
+        }
+        if {$inside eq ""} {
+            error "no sample between [expr {$start * 1e6}] and [expr {$end * 1e6}] us"
+        }
+        if {!$inside} {
+            error [format "never recovered: %.4g from the reference at %.4g us" \
+                [expr {[lindex $values [lsearch -real -sorted -bisect $times $end]] - $reference}] [expr {$end * 1e6}]]
+        }
+        lappend recoveries [expr {($last - $start) * 1e6}]
+    }
+    return [list $peak $recoveries]
+}
+
+# Overshoot of values above final in percent of final, 0 where it never exceeds it
+proc ::kragap::meas::overshoot {values final} {
+    CheckPairs $values $values
+    if {$final <= 0} {
+        error "overshoot needs a positive final value"
+    }
+    set highest [lindex $values 0]
+    foreach value $values {
+        set highest [expr {max($highest, $value)}]
+    }
+    return [expr {max(0.0, ($highest - $final) / $final * 100.0)}]
 }
 
 # Phase margin in degrees at the first downward 0 dB crossing of the loop

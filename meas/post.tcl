@@ -86,6 +86,18 @@ proc settling {} {
         set settle $length
     }
     puts [format "settle_us = %.4f" $settle]
+    puts [format "overshoot_pct = %.3f" [overshoot [column $rows 1] $final]]
+}
+
+# supply steps: peak deviation from the operating point, and the recovery to
+# within 1 mV of it after each edge
+proc supplyStep {} {
+    lassign [lindex [table step_ref.dat 4 1] 0] rise fall reference va
+    checkConducting $va
+    set rows [table step.dat 2]
+    lassign [stepResponse [column $rows 0] [column $rows 1] $reference [list $rise $fall] 1e-3] peak recoveries
+    puts [format "step_peak_mv = %.4f" [expr {$peak * 1e3}]]
+    puts [format "step_recovery_us = %.4f" [tcl::mathfunc::max {*}$recoveries]]
 }
 
 # density at one frequency, interpolated on log scales between the table's points
@@ -161,7 +173,7 @@ proc loops {} {
     }
 }
 
-set commands {op operating temp temperature line line psrr rejection idd current startup settling loop loops noise noise}
+set commands {op operating temp temperature line line psrr rejection idd current startup settling step supplyStep loop loops noise noise}
 if {[llength $argv] != 1 || ![dict exists $commands [lindex $argv 0]]} {
     puts stderr "usage: post.tcl [join [dict keys $commands] |]"
     exit 2

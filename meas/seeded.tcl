@@ -62,6 +62,14 @@ proc lastPoint {raw} {
         if {[string first "#" $name] >= 0 || $name in {vdd supply}} {
             continue
         }
+
+        # The core's inner nets and the kit's device nodes are left to Newton. A node
+        # set on the open emitter of a dummy npn unit stalls it, and every node set
+        # costs time in each iteration.
+        set path [split $name .]
+        if {[llength $path] > 3 || ([llength $path] == 3 && [lindex $path 1] eq "xcore")} {
+            continue
+        }
         if {![string is double -strict $value]} {
             error "$raw: not a number '$value' for $name"
         }

@@ -45,17 +45,20 @@ test post-temp-missing {no sweep written fails} -body {
 test post-settle-at-2v7 {the supply ends exactly at 2.7 V, so t0 is the end of the ramp} -body {
     lassign [post startup settle_ends_at_2v7] code output
     list $code $output
-} -result {0 {settle_us = 12.8000}}
+} -result {0 {settle_us = 12.8000
+overshoot_pct = 0.000}}
 
 test post-settle-flat-zero {a reference that never starts reads as long as its record, past every settle row} -body {
     lassign [post startup settle_flat_zero] code output
     list $code $output
-} -result {0 {settle_us = 141.8182}}
+} -result {0 {settle_us = 141.8182
+overshoot_pct = 0.000}}
 
 test post-settle-plateau {a core stuck at 0.6 V reads as long as its record} -body {
     lassign [post startup settle_plateau] code output
     list $code $output
-} -result {0 {settle_us = 141.8182}}
+} -result {0 {settle_us = 141.8182
+overshoot_pct = 0.000}}
 
 test post-settle-short {an unsettled record that ends 31.8 us past t0 cannot show a miss, so it fails} -body {
     lassign [post startup settle_short] code output
@@ -115,7 +118,8 @@ test post-idd-known {current as the bench wrote it} -body {
 test post-brownout-known {t0 is where the returning supply passes 2.7 V, after the drop} -body {
     lassign [post startup brownout_known] code output
     list $code $output
-} -result {0 {settle_us = 3.7236}}
+} -result {0 {settle_us = 3.7236
+overshoot_pct = 0.000}}
 
 test post-noise-known {flat 10 and 20 nV/sqrt(Hz): rms is the density times the root of the band} -body {
     lassign [post noise noise_known] code output
@@ -138,3 +142,42 @@ test post-unknown-command {a bench name that post.tcl does not know} -body {
 } -result 2
 
 cleanupTests
+
+test post-startup-overshoot {a 10% peak above the operating point after the ramp} -body {
+    lassign [post startup startup_overshoot] code output
+    list $code $output
+} -result {0 {settle_us = 82.4000
+overshoot_pct = 10.000}}
+
+# supply steps
+test post-step-known {the falling edge is the worse: 30 mV and 3 us} -body {
+    lassign [post step step_known] code output
+    list $code $output
+} -result {0 {step_peak_mv = 30.0000
+step_recovery_us = 3.0000}}
+
+test post-step-reversed {the rising edge is the worse: 30 mV and 4 us} -body {
+    lassign [post step step_reversed] code output
+    list $code $output
+} -result {0 {step_peak_mv = 30.0000
+step_recovery_us = 4.0000}}
+
+test post-step-never {a reference that stays 50 mV low after the falling edge fails} -body {
+    lassign [post step step_never] code output
+    list $code [string match {*never recovered*} $output]
+} -result {1 1}
+
+test post-step-garbled {a nan in the record fails} -body {
+    lassign [post step step_garbled] code output
+    list $code [string match {*not a number*} $output]
+} -result {1 1}
+
+test post-step-missing {no record written fails} -body {
+    lassign [post step step_missing] code output
+    list $code [string match {*no table*} $output]
+} -result {1 1}
+
+test post-step-zero-current {a core in its zero-current state fails} -body {
+    lassign [post step step_zero_current] code output
+    list $code [string match {*zero-current*} $output]
+} -result {1 1}

@@ -155,11 +155,13 @@ N 1220 470 1220 450 {lab=VSS}
 C {lab_pin.sym} 1220 450 1 1 {name=l37 sig_type=std_logic lab=VSS}
 N 1180 500 1160 500 {lab=VSS}
 C {lab_pin.sym} 1160 500 0 0 {name=l38 sig_type=std_logic lab=VSS}
-N 1220 530 1220 550 {lab=VSS}
-C {lab_pin.sym} 1220 550 3 1 {name=l39 sig_type=std_logic lab=VSS}
+N 1220 530 1220 550 {lab=DE[65:0]}
+C {lab_pin.sym} 1220 550 3 1 {name=l39 sig_type=std_logic lab=DE[65:0]}
 N 1220 500 1240 500 {lab=VSS}
 C {lab_pin.sym} 1240 500 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {dummy ring of the 18 by 17 array} 1250 420 0 0 0.2 0.2 {}
+T {dummy ring of the 18 by 17 array, emitters open:
+with every terminal on one net the kit's npn13G2
+stops ngspice's Newton iteration at any operating point} 1250 420 0 0 0.2 0.2 {}
 T {resistor strings of one 2u/4u unit} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=R1[19:0]
 w=2u
