@@ -5,7 +5,9 @@ kragap temperature sweep
 .include kragap_nodeset.spice
 .param vdd=3.3
 .param tstart=27
-.options method=gear reltol=1e-4
+* the sweep steps from point to point, and at reltol=1e-4 its points lagged the
+* circuit by up to 0.2 mV in VTEMP (doc/failures.rst)
+.options method=gear reltol=1e-5
 .csparam tstart={tstart}
 
 vsupply supply 0 {vdd}
@@ -26,5 +28,20 @@ unset wr_vecnames
 set appendwrite
 dc temp $&tstart 125 1
 wrdata temp.dat v(vref) v(vtemp) v(xdut.va)
+
+* both ends solved again alone, from the node sets only, for post.tcl to compare
+* with the sweep: a state carried along the sweep would show there
+option temp=-40
+op
+let vref_alone = v(vref)
+let vtemp_alone = v(vtemp)
+let va_alone = v(xdut.va)
+echo "-40 $&vref_alone $&vtemp_alone $&va_alone" > temp_alone.dat
+option temp=125
+op
+let vref_alone = v(vref)
+let vtemp_alone = v(vtemp)
+let va_alone = v(xdut.va)
+echo "125 $&vref_alone $&vtemp_alone $&va_alone" >> temp_alone.dat
 .endc
 .end

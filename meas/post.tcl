@@ -36,8 +36,27 @@ proc temperature {} {
     set temperatures [column $rows 0]
     checkSpan $temperatures -40 125
     checkConducting [column $rows 3]
+    checkAlone $rows [table temp_alone.dat 4 2]
     puts [format "vref_tc_ppm = %.4f" [boxTc $temperatures [column $rows 1]]]
     puts [format "vtemp_nonlin_pct = %.5f" [lineDeviation $temperatures [column $rows 2]]]
+}
+
+# points of the sweep solved again alone must agree with it within 0.1 mV, in
+# VREF and in VTEMP
+proc checkAlone {rows alone} {
+    foreach point $alone {
+        lassign $point temperature vref vtemp va
+        checkConducting $va
+        set index [lsearch -exact -real -index 0 $rows $temperature]
+        if {$index < 0} {
+            error "the sweep has no point at $temperature C to compare"
+        }
+        foreach name {VREF VTEMP} swept [lrange [lindex $rows $index] 1 2] solved [list $vref $vtemp] {
+            if {abs($swept - $solved) > 1e-4} {
+                error [format "%s at %g C: %.6f V in the sweep, %.6f V solved alone" $name $temperature $swept $solved]
+            }
+        }
+    }
 }
 
 proc line {} {
