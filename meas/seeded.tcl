@@ -95,6 +95,35 @@ if {[catch {
     set top [file join $root spice kragap.spice]
     set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]
 
+    # the bench deck with signoff's header and cells and the seed's node sets
+    set deck {}
+    foreach line [split [slurp [file join $root benches $bench.sp]] \n] {
+        switch -regexp -matchvar match -- $line {
+            {^\.include kit_tt\.spice$} {lappend deck ".include $header"}
+            {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
+            {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
+            {^\.include kragap_nodeset\.spice$} {lappend deck ".include seed_nodeset.spice"}
+            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
+            default {lappend deck $line}
+        }
+    }
+
+    # Signoff's header holds the corner's vdd and params and every at value, and a
+    # deck's own .param after it would override it without a word. The deck's line
+    # gives way, and an at value that nothing in the deck reads fails the run before
+    # the seed's minute is spent.
+    set deckText [join $deck \n]
+    set context {}
+    foreach {match path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $deckText] {
+        if {$path ni [list $header seed_nodeset.spice]} {
+            append context [slurp $path] \n
+        }
+    }
+    set deck [split [applyHeader $deckText [slurp $header] [environment SIGNOFF_CORNER] $context] \n]
+    if {[lsearch -exact $deck ".control"] < 0} {
+        error "benches/$bench.sp has no .control section"
+    }
+
     # power-up from 0 V, 60 us with the supply ramped in 10 us
     spit seed.sp [join [list "kragap power-up for the operating point's node sets" \
         ".include $header" [cells $netlist] $fixtureText \
@@ -135,22 +164,6 @@ if {[catch {
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
 
-    # the bench deck with signoff's header and cells and the seeded node sets
-    set deck {}
-    foreach line [split [slurp [file join $root benches $bench.sp]] \n] {
-        switch -regexp -matchvar match -- $line {
-            {^\.include kit_tt\.spice$} {lappend deck ".include $header"}
-            {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
-            {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
-            {^\.include kragap_nodeset\.spice$} {lappend deck ".include seed_nodeset.spice"}
-            {^\.param vdd=} {}
-            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
-            default {lappend deck $line}
-        }
-    }
-    if {[lsearch -exact $deck ".control"] < 0} {
-        error "benches/$bench.sp has no .control section"
-    }
     foreach attempt $attempts {
         lassign $attempt seededNodes settings
         set lines $deck
