@@ -50,8 +50,7 @@ proc ::kragap::deck::cells {netlist} {
     return [join $lines \n]
 }
 
-# assignments of a .param line (continuations joined) as a name value list, names
-# in lower case; an error for anything else on the line
+# name value pairs of one .param line, names in lower case
 proc ::kragap::deck::assignments {line} {
     if {![regexp -nocase {^\s*\.param\M\s*(.*)$} $line -> rest]} {
         error "not a .param line: $line"
@@ -69,8 +68,8 @@ proc ::kragap::deck::assignments {line} {
     return $result
 }
 
-# signoff's header for one run: the corner in its title, the .param values it sets
-# and which of them come from at (--at or a row's at) rather than from the corner
+# Signoff's header names the corner and the at values (--at or a row's at) in its
+# title line. Every other .param in it, vdd aside, is one of the corner's params.
 proc ::kragap::deck::headerParams {header corner} {
     set lines [split [string trim $header] \n]
     set title [lindex $lines 0]
@@ -117,8 +116,7 @@ proc ::kragap::deck::headerParams {header corner} {
     return [dict create params $params at [dict keys [dict remove $at temp]]]
 }
 
-# lower-case names that a deck reads: inside braces and quotes, on the right of
-# .param and .csparam, and in alterparam
+# names read by a deck's expressions and by alterparam
 proc ::kragap::deck::usedNames {text} {
     set names {}
     set control 0
@@ -151,11 +149,10 @@ proc ::kragap::deck::usedNames {text} {
     return [dict keys $names]
 }
 
-# The deck with every .param that signoff's header also sets taken out, so the
-# header's value holds; the deck's own values stay as defaults for the rest. An at
-# value that neither the deck nor the text it includes (context) reads is an
-# error, as the run would judge the deck's default. The corner's own params reach
-# every run and may go unused.
+# The deck's .param lines give way wherever the header sets the same name, and
+# keep their values as defaults for the rest. An at value that neither the deck nor
+# the files it includes (context) read fails, because the run would otherwise judge
+# the deck's default. The corner's params reach every run and may go unused.
 proc ::kragap::deck::applyHeader {deck header corner {context {}}} {
     set parsed [headerParams $header $corner]
     set params [dict get $parsed params]
