@@ -181,3 +181,19 @@ test post-step-zero-current {a core in its zero-current state fails} -body {
     lassign [post step step_zero_current] code output
     list $code [string match {*zero-current*} $output]
 } -result {1 1}
+
+# the sweep's ends against the same points solved alone
+test post-temp-alone-vtemp {VTEMP 0.2 mV off the point solved alone at -40 C fails} -body {
+    lassign [post temp temp_alone_differs] code output
+    list $code [string match {*VTEMP at -40 C*solved alone*} $output]
+} -result {1 1}
+
+test post-temp-alone-vref {VREF 0.15 mV off the point solved alone at 125 C fails} -body {
+    lassign [post temp temp_alone_vref] code output
+    list $code [string match {*VREF at 125 C*solved alone*} $output]
+} -result {1 1}
+
+test post-temp-alone-missing {no points solved alone fails} -body {
+    lassign [post temp temp_alone_missing] code output
+    list $code [string match {*no table*temp_alone.dat*} $output]
+} -result {1 1}
