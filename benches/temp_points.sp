@@ -5,7 +5,7 @@ kragap operating points at -40, 27 and 125 C
 .include kragap_nodeset.spice
 .param vdd=3.3
 .param tstart=27
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 .csparam tstart={tstart}
 
 vsupply supply 0 {vdd}
@@ -57,5 +57,19 @@ foreach walk dc1 dc2 dc3
 end
 setscale temperature
 wrdata temp.dat vref vtemp va
+
+* both ends solved again alone, as in the temperature sweep
+option temp=-40
+op
+let vref_alone = v(vref)
+let vtemp_alone = v(vtemp)
+let va_alone = v(xdut.va)
+echo "-40 $&vref_alone $&vtemp_alone $&va_alone" > temp_alone.dat
+option temp=125
+op
+let vref_alone = v(vref)
+let vtemp_alone = v(vtemp)
+let va_alone = v(xdut.va)
+echo "125 $&vref_alone $&vtemp_alone $&va_alone" >> temp_alone.dat
 .endc
 .end
