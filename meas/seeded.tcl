@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Runs one bench deck for signoff's command mode: first a power-up transient of the
-# reference at the same corner and sample, whose end state becomes the deck's node
-# sets, then the deck itself, then its post. The kit's PSP and VBIC models do not
-# reach the closed loop's operating point by Newton's method from zero, and gmin or
-# source stepping alone fails at some corners and samples (doc/failures.rst). Where
-# the deck's operating point still falls back to a transient one, the deck is run
-# again with the next settings below, at most four times (five for the loop deck,
-# which tries first without the node sets).
+# reference at the same corner and sample, whose end state on the blocks' own nets
+# becomes the deck's node sets, then the deck itself, then its post. From those node
+# sets the closed loop's operating point converges by Newton's method; from zero it
+# does not, and gmin or source stepping alone fails at some corners and samples
+# (doc/failures.rst). Where the deck's operating point still falls back to a
+# transient one, the deck is run again with the next settings below, at most four
+# times.
 # The node sets and settings only guide the solver: the figures rest on the deck's
 # own operating point, and post.tcl refuses a log in which it fell back to a
 # transient or whose core carries no current.
@@ -139,16 +139,6 @@ if {[catch {
     }
     if {[llength $nodesets] < 20} {
         error "seed.raw gave [llength $nodesets] node sets"
-    }
-
-    # Node sets hold only in a deck's first operating point, so the loop deck's six
-    # ac analyses reach theirs without them. Its first one fell back with them at
-    # tt with bipolar wcs and resistor bcs, 3.6 V and 27 C, whatever the pivoting,
-    # and converged without them; run alone without them, it also converged at seven
-    # other crossings from -40 to 125 C (doc/failures.rst). So the loop deck tries
-    # first without them.
-    if {$bench eq "loop"} {
-        set attempts [linsert $attempts 0 {0 {}}]
     }
 
     # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
