@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime stepResponse overshoot phaseMargin runScript
+    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime stepResponse overshoot upperBound phaseMargin runScript
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -279,6 +279,38 @@ proc ::kragap::meas::overshoot {values final} {
         set highest [expr {max($highest, $value)}]
     }
     return [expr {max(0.0, ($highest - $final) / $final * 100.0)}]
+}
+
+# One-sided upper confidence bound on a fraction, over of count (Clopper and
+# Pearson): the largest p at which over or fewer would still be seen with a
+# probability of 1 - confidence
+proc ::kragap::meas::upperBound {over count confidence} {
+    if {![string is integer -strict $over] || ![string is integer -strict $count] || $over < 0 || $count < 1 || $over > $count} {
+        error "'$over of $count' is no count of samples"
+    }
+    if {$confidence <= 0 || $confidence >= 1} {
+        error "confidence $confidence is not between 0 and 1"
+    }
+    if {$over == $count} {
+        return 1.0
+    }
+    set low 0.0
+    set high 1.0
+    for {set step 0} {$step < 60} {incr step} {
+        set p [expr {($low + $high) / 2}]
+        set term [expr {$count * log(1 - $p)}]
+        set cumulative [expr {exp($term)}]
+        for {set k 1} {$k <= $over} {incr k} {
+            set term [expr {$term + log(double($count - $k + 1) / $k) + log($p) - log(1 - $p)}]
+            set cumulative [expr {$cumulative + exp($term)}]
+        }
+        if {$cumulative > 1 - $confidence} {
+            set low $p
+        } else {
+            set high $p
+        }
+    }
+    return $low
 }
 
 # Phase margin in degrees at the first downward 0 dB crossing of the loop

@@ -125,7 +125,8 @@ proc summary {folder count output run} {
     set over [llength [lmap tc $tcs {if {$tc <= $::limit} continue; set tc}]]
     lappend lines "" \
         [format "box TC mean + 3 sigma: %.2f ppm/C" [expr {$mean + 3 * $sigma}]] \
-        "samples above $::limit ppm/C: $over of [dict size $good]"
+        [format "samples above %d ppm/C: %d of %d (%.2f%%, at most %.2f%% with 95%% confidence)" $::limit $over \
+            [dict size $good] [expr {100.0 * $over / [dict size $good]}] [expr {100 * [upperBound $over [dict size $good] 0.95]}]]
 
     if {[llength $failed] > 0} {
         lappend lines "" "| failed seed | reason |" "|---|---|"

@@ -161,3 +161,24 @@ test selft-missing {no netlist fails} -body {
 } -returnCodes error -match glob -result {no netlist*}
 
 cleanupTests
+
+# upper confidence bound on the fraction of samples above a limit
+test bound-300 {5 of 300 samples: at most 3.47% with 95% confidence} -body {
+    format %.5f [upperBound 5 300 0.95]
+} -result 0.03472
+
+test bound-50 {1 of 50 samples: at most 9.14%} -body {
+    format %.5f [upperBound 1 50 0.95]
+} -result 0.09140
+
+test bound-none {0 of 50 samples still allows 5.8%} -body {
+    format %.5f [upperBound 0 50 0.95]
+} -result 0.05816
+
+test bound-all {every sample above gives 1} -body {
+    upperBound 3 3 0.95
+} -result 1.0
+
+test bound-garbled {more samples above than run fails} -body {
+    upperBound 4 3 0.95
+} -returnCodes error -match glob -result {*no count of samples*}

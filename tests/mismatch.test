@@ -27,12 +27,12 @@ proc lines {text pattern} {
 test mismatch-known {three samples: 10, 15 and 20 mV of VREF sigma, the 80 C point sets one box} -body {
     lassign [summary mismatch_known 3] code text
     list $code [lines $text "| *"] [lines $text "box TC mean*"] [lines $text "samples*"]
-} -result {0 {{| figure | temperature | mean | sigma | least | greatest | unit |} {| VREF | -40 C | 1020.00 | 20.000 | 1000.00 | 1040.00 | mV |} {| VREF | 27 C | 1020.00 | 10.000 | 1010.00 | 1030.00 | mV |} {| VREF | 125 C | 1020.00 | 15.000 | 1005.00 | 1035.00 | mV |} {| VTEMP | -40 C | 400.00 | 10.000 | 390.00 | 410.00 | mV |} {| VTEMP | 27 C | 505.00 | 5.000 | 500.00 | 510.00 | mV |} {| VTEMP | 125 C | 670.00 | 10.000 | 660.00 | 680.00 | mV |} {| box TC | -40 to 125 C | 45.60 | 35.024 | 5.94 | 72.29 | ppm/C |}} {{box TC mean + 3 sigma: 150.67 ppm/C}} {{samples: 3 asked, 3 ok, 0 failed} {samples above 60 ppm/C: 1 of 3}}}
+} -result {0 {{| figure | temperature | mean | sigma | least | greatest | unit |} {| VREF | -40 C | 1020.00 | 20.000 | 1000.00 | 1040.00 | mV |} {| VREF | 27 C | 1020.00 | 10.000 | 1010.00 | 1030.00 | mV |} {| VREF | 125 C | 1020.00 | 15.000 | 1005.00 | 1035.00 | mV |} {| VTEMP | -40 C | 400.00 | 10.000 | 390.00 | 410.00 | mV |} {| VTEMP | 27 C | 505.00 | 5.000 | 500.00 | 510.00 | mV |} {| VTEMP | 125 C | 670.00 | 10.000 | 660.00 | 680.00 | mV |} {| box TC | -40 to 125 C | 45.60 | 35.024 | 5.94 | 72.29 | ppm/C |}} {{box TC mean + 3 sigma: 150.67 ppm/C}} {{samples: 3 asked, 3 ok, 0 failed} {samples above 60 ppm/C: 1 of 3 (33.33%, at most 86.46% with 95% confidence)}}}
 
 test mismatch-points {without the 80 C point the box spans three temperatures and says so} -body {
     lassign [summary mismatch_points 2] code text
     list $code [lines $text "box TC*"] [lines $text "| box TC *"] [lines $text "samples above*"]
-} -result {0 {{box TC over -40, 27 and 125 C only (three operating points a sample)} {box TC mean + 3 sigma: 158.08 ppm/C}} {{| box TC | -40, 27 and 125 C | 30.15 | 42.642 | 0.00 | 60.30 | ppm/C |}} {{samples above 60 ppm/C: 1 of 2}}}
+} -result {0 {{box TC over -40, 27 and 125 C only (three operating points a sample)} {box TC mean + 3 sigma: 158.08 ppm/C}} {{| box TC | -40, 27 and 125 C | 30.15 | 42.642 | 0.00 | 60.30 | ppm/C |}} {{samples above 60 ppm/C: 1 of 2 (50.00%, at most 97.47% with 95% confidence)}}}
 
 test mismatch-known-csv {one row a seed, in volts and ppm/C} -body {
     lindex [summary mismatch_known 3] 2
