@@ -388,3 +388,63 @@ everywhere, with no fallback and no retry; the longest deck took 6 minutes
 (ss_best_passives_cold, 14 with 500 in ``make crossings`` at 6be9b06), and
 every margin is within 0.02 deg of that sweep's. In the clean-clone CI run
 of d196ce9 the loop deck took 5.6 minutes at slow_cold and 4.9 at tt.
+
+Operating points reached only by stepping: the dummy npn units
+--------------------------------------------------------------
+*Seen:* every operating point of the whole reference failed Newton's method
+and dynamic gmin stepping, even from node sets equal to a converged solution,
+and was reached by true gmin or source stepping. One operating point took 57 s
+at tt (817 Newton iterations of 30 ms each, the deck of ``signoff sim
+signoff/kragap.toml op --corner tt`` at 301fadc run by hand), so CI spent most
+of its time on them (the op bench's 56 runs took 85 CPU-minutes in a
+clean-clone CI run of ae2e638).
+
+*Cause:* two, found by cutting the deck down.
+
+- The 66 dummy npn units of the array had all four terminals on VSS. A lone
+  npn13G2 with Nx=1 and no bias across any junction, or with its junctions
+  reversed, never converges by Newton's method in ngspice 45 (1100 iterations,
+  then the transient fallback). With Nx=4, or with its base or its emitter
+  open, it converges in 8 to 28 iterations, at -40, 27 and 125 C and every
+  bipolar corner. The open-loop core converged in 17 iterations once the
+  dummies were left out, and in none with them.
+- The seed gave node sets on 1724 nodes, 1000 of them inside the kit's device
+  subcircuits. Each node set costs time in every iteration (3.5 ms an
+  iteration with 10 node sets, 30 ms with all), and a node set on an open
+  dummy emitter stalled Newton's method again.
+
+*Fix:* the dummy units' emitters are left open, in the schematic (DE[65:0])
+and in layout/kragap_core.tcl, which then passes DRC and LVS again; and
+meas/seeded.tcl sets nodes only on the top level and on the blocks' own nets,
+none inside the core or the kit's devices. The operating point at tt then
+converges by Newton's method in 27 iterations and 0.7 s, at the same VREF
+(1.04203 V). The loop deck's seven operating points all converge the same
+way, with the seed's node sets from its first attempt: node sets hold in
+every operating point of a deck, not only its first, and the note "Loop bench
+timed out at three crossings" was wrong on that point. ``signoff sim
+signoff/kragap.toml loop --corner tt`` took 17 s against 159 s, with the same
+margins, and the loop at hbt_worst_res_best_high and hbt_best_res_worst_high
+(``signoff sim signoff/kragap_crossings.toml loop``) 19 and 21 s, with the
+margins of the crossings table.
+
+Temperature sweep lagged the circuit by 0.2 mV
+----------------------------------------------
+*Seen:* the sweep's ends, solved again alone at the end of the temperature
+deck, disagreed with the sweep at fast_hot: at -40 C the sweep gave VTEMP
+0.385844 V and VREF 1.038378 V, the point solved alone 0.385629 V and
+1.038316 V (``signoff sim signoff/kragap.toml temp --corner fast_hot``).
+The 0.17 mV step of VTEMP at the sweep's start point, listed as open since
+an earlier run, was the same fault seen from the other end.
+
+*Cause:* the sweep steps 1 C at a time, each point from the last, and
+Newton's method stops once an iteration moves no node by more than reltol of
+its value. At reltol=1e-4 a point can be accepted while it still trails the
+circuit's own solution, and the lag builds up along the sweep.
+
+*Fix:* both temperature decks run at reltol=1e-5, and solve -40 C and 125 C
+again alone, from the node sets only; post.tcl refuses a sweep whose ends
+differ from those points by more than 0.1 mV in VREF or VTEMP. At fast_hot
+the sweep's -40 C point then equals the point solved alone to 0.1 uV. The box
+TC at tt moved from 9.61 to 9.28 ppm/C (9.609 in ``signoff sim
+signoff/kragap.toml temp --corner tt`` at 301fadc, 9.277 after); slow_cold
+and fast_hot moved by less than 0.01 ppm/C.
