@@ -57,57 +57,6 @@ The leaf schematics are drawn by hand, unit arrays as vectored instances
 | start-up kick MKICK | 1u/20u, 12 to 30 uA over the corners | 1 |
 | VREF and VTEMP follower pull-ups | 20 and 8 bias units of 5 uA at 27 C | |
 
-## Layout of the core
-
-`make layout` runs layout/kragap_core.tcl in Magic and writes
-build/layout/kragap_core.gds; layout/fixup.py adds the resistor marks that
-Magic leaves out. The core measures 355.47 by 202.65 um.
-
-![kragap_core layout](doc/kragap_core_layout.png)
-
-| array | placement |
-|---|---|
-| npn13G2 | 18 by 17 kit cells at a 5.80 by 6.21 um pitch; the 16 by 15 active block holds Q1 and Q3 each point-symmetric about its centre on a diagonal lattice through Q2, ringed by 66 dummies; emitter returns of Q1, Q2 and Q3 meet only at the VSS terminal |
-| PMOS sources | one NWell row: dummy, MP1, MP2, MP3, MP4, MPB, MPB, MP4, MP3, MP2, MP1, dummy |
-| resistors | columns of 10 rppd units in one direction, whole columns a string, mirrored about the centre column; R1's two columns at 1/√3 of the half width; dummy columns at both ends; the rhigh unit at the right edge |
-
-Every port is labelled on top-cell metal at the core's edge. The picture is
-made by `make layout-picture` (layout/picture.py).
-
-signoff's extraction keeps only nx on each npn13G2, so the kit's selft=1 would
-return in every simulation of the drawn core, and self-heating stalls the
-solver at zero current and in the cold. `make extracted` takes signoff's
-extraction and puts selft=0 back on all 306 npn13G2 instances
-(layout/selft.tcl); both configurations simulate that file
-(`extracted = ...`), and `meas/seeded.tcl` refuses any simulated netlist with
-an npn13G2 that lacks selft=0. tests/extracted.test counts the units of each
-string and npn group in the extraction against the schematic, because LVS
-compares merged strings only to 1%.
-
-`make layout-rules` measures LU.b and the wide-metal spacing on the built
-core with the project's own script (layout/layout_rules.py, klayout.db), as
-well as the kit's deck inside signoff. Its last run on the core found no
-violation; the farthest N+ area lies 2.1 um from a substrate tie.
-
-## Real-number model
-
-model/kragap.sv is a real-number SystemVerilog model of VREF and VTEMP
-against temperature and supply, written as the core's equations: the kit's
-diode law with NF(T) = NF·(1 + TNF·(T - 27 C)), ΔVBE = NF(T)·VT·ln N at the
-core's unit counts, the resistor strings with their own temperature
-coefficients (R3 with its rhigh share), the mirror's branch ratios, the
-error amplifier's and followers' offsets, and the line regulation. The
-model bench (model/bench.tcl, bench model of signoff/kragap.toml, at tt)
-runs the block decks of model/blocks/ through signoff's header and
-netlist, fits the parameters with model/fit.tcl, runs the model in Icarus
-(real ports and $ln only; Verilator would add a C++ build for a few lines
-of arithmetic), runs the whole reference's temperature sweep on
-transistors and prints the largest difference. No parameter is fitted to
-the whole reference's VREF(T). `make ratio` turns the model's record into
-the converter's 8-bit code 256·VTEMP/VREF over temperature and supply
-(doc/datasheet.rst). The planted fault tests/faults/r2_count_slip.patch
-gives R2 the unit count of R3; the model's box TC row fails with it.
-
 ## Results
 
 Every figure below comes from `signoff run signoff/kragap.toml` in the
@@ -229,6 +178,57 @@ corner, because PG, the output of a Miller-compensated NMOS stage, does not
 follow VDD at 100 kHz; an error amplifier with a VDD-referenced output stage
 is later work. The single-point trim of R2 and its register are not part
 of this IP yet.
+
+## Layout of the core
+
+`make layout` runs layout/kragap_core.tcl in Magic and writes
+build/layout/kragap_core.gds; layout/fixup.py adds the resistor marks that
+Magic leaves out. The core measures 355.47 by 202.65 um.
+
+![kragap_core layout](doc/kragap_core_layout.png)
+
+| array | placement |
+|---|---|
+| npn13G2 | 18 by 17 kit cells at a 5.80 by 6.21 um pitch; the 16 by 15 active block holds Q1 and Q3 each point-symmetric about its centre on a diagonal lattice through Q2, ringed by 66 dummies; emitter returns of Q1, Q2 and Q3 meet only at the VSS terminal |
+| PMOS sources | one NWell row: dummy, MP1, MP2, MP3, MP4, MPB, MPB, MP4, MP3, MP2, MP1, dummy |
+| resistors | columns of 10 rppd units in one direction, whole columns a string, mirrored about the centre column; R1's two columns at 1/√3 of the half width; dummy columns at both ends; the rhigh unit at the right edge |
+
+Every port is labelled on top-cell metal at the core's edge. The picture is
+made by `make layout-picture` (layout/picture.py).
+
+signoff's extraction keeps only nx on each npn13G2, so the kit's selft=1 would
+return in every simulation of the drawn core, and self-heating stalls the
+solver at zero current and in the cold. `make extracted` takes signoff's
+extraction and puts selft=0 back on all 306 npn13G2 instances
+(layout/selft.tcl); both configurations simulate that file
+(`extracted = ...`), and `meas/seeded.tcl` refuses any simulated netlist with
+an npn13G2 that lacks selft=0. tests/extracted.test counts the units of each
+string and npn group in the extraction against the schematic, because LVS
+compares merged strings only to 1%.
+
+`make layout-rules` measures LU.b and the wide-metal spacing on the built
+core with the project's own script (layout/layout_rules.py, klayout.db), as
+well as the kit's deck inside signoff. Its last run on the core found no
+violation; the farthest N+ area lies 2.1 um from a substrate tie.
+
+## Real-number model
+
+model/kragap.sv is a real-number SystemVerilog model of VREF and VTEMP
+against temperature and supply, written as the core's equations: the kit's
+diode law with NF(T) = NF·(1 + TNF·(T - 27 C)), ΔVBE = NF(T)·VT·ln N at the
+core's unit counts, the resistor strings with their own temperature
+coefficients (R3 with its rhigh share), the mirror's branch ratios, the
+error amplifier's and followers' offsets, and the line regulation. The
+model bench (model/bench.tcl, bench model of signoff/kragap.toml, at tt)
+runs the block decks of model/blocks/ through signoff's header and
+netlist, fits the parameters with model/fit.tcl, runs the model in Icarus
+(real ports and $ln only; Verilator would add a C++ build for a few lines
+of arithmetic), runs the whole reference's temperature sweep on
+transistors and prints the largest difference. No parameter is fitted to
+the whole reference's VREF(T). `make ratio` turns the model's record into
+the converter's 8-bit code 256·VTEMP/VREF over temperature and supply
+(doc/datasheet.rst). The planted fault tests/faults/r2_count_slip.patch
+gives R2 the unit count of R3; the model's box TC row fails with it.
 
 ## Commands
 
