@@ -408,6 +408,34 @@ class Plots:
             return self.save(figure, "startup.png", self.run)
         return draw
 
+    # VREF less its operating point at 2.7 V, as post.tcl reads the record
+    def supply_step(self):
+        records = {}
+        references = {}
+        for corner in CORNERS:
+            records[corner] = self.attempt(read_curve, self.bench_file("supply_step", corner, "step.dat"), 2)
+            rows = self.attempt(read_table, self.bench_file("supply_step", corner, "step_ref.dat"), 4, 1)
+            references[corner] = rows and rows[0]
+
+        def draw():
+            figure, axes = self.figure()
+            for corner in CORNERS:
+                rise, fall, reference = references[corner][:3]
+                rows = records[corner]
+                axes.plot([time * 1e6 for time in column(rows, 0)], [(value - reference) * 1e3 for value in column(rows, 1)],
+                          color=COLOURS[corner], label=corner_label(self.corners, corner))
+            rise, fall = references[CORNERS[0]][:2]
+            for start, text in ((rise, "2.7 to 3.6 V"), (fall, "3.6 to 2.7 V")):
+                axes.axvspan(start * 1e6, start * 1e6 + 1, color="gray", alpha=0.3)
+                axes.annotate(text, (start * 1e6 + 1.5, 0), fontsize=7, color="dimgray")
+            axes.set_xlabel("time (us)")
+            axes.set_ylabel("VREF less its operating point (mV)")
+            axes.set_title("VREF through supply steps with 1 us edges (shaded)", fontsize=10)
+            axes.grid(True, alpha=0.3)
+            axes.legend(fontsize=7)
+            return self.save(figure, "supply_step.png", self.run)
+        return draw
+
     def mismatch_histograms(self):
         samples, total = self.attempt(read_samples, self.other_file(self.mismatch)) or (None, None)
 
@@ -434,7 +462,7 @@ class Plots:
         return lambda: f"{path} is present"
 
 
-PLOTS = ["vref_temp", "vtemp_temp", "ratio_error", "psrr", "loop", "startup", "mismatch", "layout"]
+PLOTS = ["vref_temp", "vtemp_temp", "ratio_error", "psrr", "loop", "startup", "supply_step", "mismatch", "layout"]
 
 
 def main():
@@ -459,6 +487,7 @@ def main():
         "psrr": [plots.psrr],
         "loop": [functools.partial(plots.loop, name) for name in LOOPS],
         "startup": [plots.startup],
+        "supply_step": [plots.supply_step],
         "mismatch": [plots.mismatch_histograms],
         "layout": [plots.layout],
     }
