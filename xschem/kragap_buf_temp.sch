@@ -12,8 +12,10 @@ C {opin.sym} -600 -440 0 0 {name=p_out lab=OUT}
 C {iopin.sym} -600 -400 0 0 {name=p_nb lab=NB}
 C {ipin.sym} -600 -360 0 0 {name=p_pb lab=PB}
 T {nb is not used here, kept for the common amplifier pinout} -620 -320 0 0 0.2 0.2 {}
-T {pair bulk on vdd: the body effect keeps the pair saturated} -620 -280 0 0 0.2 0.2 {}
+T {pair wells on vdd: the body effect keeps the pair saturated} -620 -280 0 0 0.2 0.2 {}
 T {down to its lowest input at ff, 125 c, 2.7 v} -620 -260 0 0 0.2 0.2 {}
+T {wells on the tails would need a short, wide mirror to keep d1 low enough} -620 -230 0 0 0.2 0.2 {}
+T {at 0.39 v, and its mismatch would then double the offset} -620 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MT
 l=2u
 w=12u
@@ -63,8 +65,8 @@ N 220 -300 240 -300 {lab=VDD}
 C {lab_pin.sym} 240 -300 0 1 {name=p12 sig_type=std_logic lab=VDD}
 T {pair, as m1} 250 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -60 0 0 {name=M3
-l=16u
-w=8u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -77,10 +79,10 @@ N -220 -60 -240 -60 {lab=D1}
 C {lab_pin.sym} -240 -60 0 0 {name=p15 sig_type=std_logic lab=D1}
 N -180 -60 -160 -60 {lab=VSS}
 C {lab_pin.sym} -160 -60 0 1 {name=p16 sig_type=std_logic lab=VSS}
-T {mirror, 128 um2, long for low gm} -150 -100 0 0 0.2 0.2 {}
+T {mirror, 128 um2; d1 near n1 for a small systematic offset} -150 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -60 0 0 {name=M4
-l=16u
-w=8u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -112,8 +114,8 @@ C {lab_pin.sym} 640 -500 0 1 {name=p24 sig_type=std_logic lab=VDD}
 T {pull-up, 8 bias units: 31 uA at -40 c for the 20 uA load, 53 uA at 125 c for 33 uA} 650 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=M6
 l=2u
-w=80u
-ng=8
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -125,10 +127,10 @@ N 580 -60 560 -60 {lab=N1}
 C {lab_pin.sym} 560 -60 0 0 {name=p27 sig_type=std_logic lab=N1}
 N 620 -60 640 -60 {lab=VSS}
 C {lab_pin.sym} 640 -60 0 1 {name=p28 sig_type=std_logic lab=VSS}
-T {vdsat 0.15 v at out = 0.39 v, -40 c} 650 -100 0 0 0.2 0.2 {}
+T {vdsat under 0.15 v at out = 0.39 v, -40 c, and little gate capacitance on n1} 650 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RZ
 w=1u
-l=30u
+l=50u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -138,18 +140,18 @@ N 400 -330 400 -350 {lab=N1}
 C {lab_pin.sym} 400 -350 1 1 {name=p29 sig_type=std_logic lab=N1}
 N 400 -270 400 -250 {lab=NZ}
 C {lab_pin.sym} 400 -250 3 1 {name=p30 sig_type=std_logic lab=NZ}
-T {nulling resistor, 7.9 kohm, above 1/gm6} 430 -340 0 0 0.2 0.2 {}
+T {nulling resistor, 13 kohm: a zero near the output pole at 50 pF} 430 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -160 0 0 {name=CC
 model=cap_cmim
-w=56u
-l=56u
+w=100u
+l=100u
 m=1
 spiceprefix=X}
 N 400 -190 400 -210 {lab=NZ}
 C {lab_pin.sym} 400 -210 1 1 {name=p31 sig_type=std_logic lab=NZ}
 N 400 -130 400 -110 {lab=OUT}
 C {lab_pin.sym} 400 -110 3 1 {name=p32 sig_type=std_logic lab=OUT}
-T {miller cap, 4.7 pF for 2.2 MHz at slow, -40 c} 430 -200 0 0 0.2 0.2 {}
+T {miller cap, 15 pF: 0.7 MHz of crossing at 50 pF, under the output pole} 430 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -300 0 0 {name=CP1
 model=cparasitic
 C=20f
