@@ -1,10 +1,11 @@
-* kragap in its application: off-chip loads on both outputs, supply through 1 ohm
+* kragap in its application: off-chip loads on both outputs, supply through 1 ohm,
+* VREF compensated for its 5 pF (RESERVOIR low)
 * each bench defines vsupply from node supply to 0
 
 .include ../spice/kragap.spice
 
 rsupply supply vdd 1
-xdut vdd 0 vref vtemp kragap
+xdut vdd 0 vref vtemp 0 kragap
 
 rload_ref vref 0 20k
 cload_ref vref 0 5p

@@ -7,12 +7,12 @@ kragap loop stability
 * The top level with a Tian probe in each loop: a 0 V source from the
 * driving side to the driven side, and a 0 A source into the driving side.
 * tests/loop_wiring.test checks that, probes removed, this is kragap.
-.subckt kragap_loops VDD VSS VREF VTEMP
+.subckt kragap_loops VDD VSS VREF VTEMP RESERVOIR
 xcore VDD VSS PG VA VB VREFI VTEMPI IPTAT kragap_core
 xbias VDD VSS IPTAT NB PB kragap_bias
 xstart VDD VSS PG NB kragap_startup
 xota VDD VSS VB VA PG_DRIVE NB PB kragap_ota
-xbufref VDD VSS VREFI VREF_SENSE VREF NB PB kragap_buf
+xbufref VDD VSS VREFI VREF_SENSE VREF NB PB RESERVOIR kragap_buf
 xbuftemp VDD VSS VTEMPI VTEMP_SENSE VTEMP NB PB kragap_buf_temp
 xwire_vrefi VREFI VSS cparasitic C=30f
 xwire_vtempi VTEMPI VSS cparasitic C=30f
@@ -41,7 +41,7 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 vref vtemp kragap_loops
+xdut vdd 0 vref vtemp 0 kragap_loops
 rload_ref vref 0 20k
 cload_ref vref 0 5p
 rload_temp vtemp 0 20k

@@ -1,7 +1,7 @@
 * kragap top level
 * hand-written: core loop closed through the error amplifier, both followers closed here
 
-.subckt kragap VDD VSS VREF VTEMP
+.subckt kragap VDD VSS VREF VTEMP RESERVOIR
 
 * core, bias and start-up
 xcore VDD VSS PG VA VB VREFI VTEMPI IPTAT kragap_core
@@ -11,8 +11,8 @@ xstart VDD VSS PG NB kragap_startup
 * error amplifier, INP on VB so that a high current raises PG
 xota VDD VSS VB VA PG NB PB kragap_ota
 
-* unity-gain followers
-xbufref VDD VSS VREFI VREF VREF NB PB kragap_buf
+* unity-gain followers; RESERVOIR high compensates VREF for 10 to 100 nF
+xbufref VDD VSS VREFI VREF VREF NB PB RESERVOIR kragap_buf
 xbuftemp VDD VSS VTEMPI VTEMP VTEMP NB PB kragap_buf_temp
 
 * wire loads, core to followers and bias rails across the block

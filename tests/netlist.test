@@ -7,7 +7,7 @@ source [file join $root tests spice.tcl]
 set ports {
     kragap_core {vdd vss pg va vb vrefi vtempi iptat}
     kragap_ota {vdd vss inp inm out nb pb}
-    kragap_buf {vdd vss inp inm out nb pb}
+    kragap_buf {vdd vss inp inm out nb pb reservoir}
     kragap_buf_temp {vdd vss inp inm out nb pb}
     kragap_bias {vdd vss iptat nb pb}
     kragap_startup {vdd vss pg nb}

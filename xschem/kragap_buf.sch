@@ -11,9 +11,11 @@ C {ipin.sym} -600 -480 0 0 {name=p_inm lab=INM}
 C {opin.sym} -600 -440 0 0 {name=p_out lab=OUT}
 C {iopin.sym} -600 -400 0 0 {name=p_nb lab=NB}
 C {ipin.sym} -600 -360 0 0 {name=p_pb lab=PB}
-T {nb is not used here, kept for the common amplifier pinout} -620 -320 0 0 0.2 0.2 {}
-T {pair bulk on vdd: the body effect keeps the pair saturated} -620 -280 0 0 0.2 0.2 {}
-T {down to its lowest input at ff, 125 c, 2.7 v} -620 -260 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -320 0 0 {name=p_reservoir lab=RESERVOIR}
+T {nb is not used here, kept for the common amplifier pinout} -620 -280 0 0 0.2 0.2 {}
+T {reservoir low: 0 to 50 pF on out; high: 10 to 100 nF, both with 20 kohm} -620 -240 0 0 0.2 0.2 {}
+T {pair wells on the tail, so vdd does not couple into inp; the 1.04 v input} -620 -200 0 0 0.2 0.2 {}
+T {keeps the pair saturated at ff, 125 c} -620 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MT
 l=2u
 w=12u
@@ -43,8 +45,8 @@ N -180 -330 -180 -350 {lab=TAIL}
 C {lab_pin.sym} -180 -350 1 1 {name=p6 sig_type=std_logic lab=TAIL}
 N -220 -300 -240 -300 {lab=INM}
 C {lab_pin.sym} -240 -300 0 0 {name=p7 sig_type=std_logic lab=INM}
-N -180 -300 -160 -300 {lab=VDD}
-C {lab_pin.sym} -160 -300 0 1 {name=p8 sig_type=std_logic lab=VDD}
+N -180 -300 -160 -300 {lab=TAIL}
+C {lab_pin.sym} -160 -300 0 1 {name=p8 sig_type=std_logic lab=TAIL}
 T {pair, 160 um2 for 0.7 mV offset} -150 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M2
 l=2u
@@ -59,8 +61,8 @@ N 220 -330 220 -350 {lab=TAIL}
 C {lab_pin.sym} 220 -350 1 1 {name=p10 sig_type=std_logic lab=TAIL}
 N 180 -300 160 -300 {lab=INP}
 C {lab_pin.sym} 160 -300 0 0 {name=p11 sig_type=std_logic lab=INP}
-N 220 -300 240 -300 {lab=VDD}
-C {lab_pin.sym} 240 -300 0 1 {name=p12 sig_type=std_logic lab=VDD}
+N 220 -300 240 -300 {lab=TAIL}
+C {lab_pin.sym} 240 -300 0 1 {name=p12 sig_type=std_logic lab=TAIL}
 T {pair, as m1} 250 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -60 0 0 {name=M3
 l=16u
@@ -94,86 +96,248 @@ C {lab_pin.sym} 160 -60 0 0 {name=p19 sig_type=std_logic lab=D1}
 N 220 -60 240 -60 {lab=VSS}
 C {lab_pin.sym} 240 -60 0 1 {name=p20 sig_type=std_logic lab=VSS}
 T {mirror, as m3} 250 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=M7
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=M6
 l=2u
-w=80u
-ng=20
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 620 -470 620 -450 {lab=OUT}
-C {lab_pin.sym} 620 -450 3 1 {name=p21 sig_type=std_logic lab=OUT}
-N 620 -530 620 -550 {lab=VDD}
-C {lab_pin.sym} 620 -550 1 1 {name=p22 sig_type=std_logic lab=VDD}
-N 580 -500 560 -500 {lab=PB}
-C {lab_pin.sym} 560 -500 0 0 {name=p23 sig_type=std_logic lab=PB}
-N 620 -500 640 -500 {lab=VDD}
-C {lab_pin.sym} 640 -500 0 1 {name=p24 sig_type=std_logic lab=VDD}
-T {pull-up, 20 bias units, 78 uA at -40 c for the 52 uA load} 650 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=M6
-l=2u
-w=80u
-ng=8
+w=4u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 620 -90 620 -110 {lab=OUT}
-C {lab_pin.sym} 620 -110 1 1 {name=p25 sig_type=std_logic lab=OUT}
-N 620 -30 620 -10 {lab=VSS}
-C {lab_pin.sym} 620 -10 3 1 {name=p26 sig_type=std_logic lab=VSS}
-N 580 -60 560 -60 {lab=N1}
-C {lab_pin.sym} 560 -60 0 0 {name=p27 sig_type=std_logic lab=N1}
-N 620 -60 640 -60 {lab=VSS}
-C {lab_pin.sym} 640 -60 0 1 {name=p28 sig_type=std_logic lab=VSS}
-T {vdsat 0.15 v at out = 0.39 v, -40 c} 650 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RZ
+N 520 -90 520 -110 {lab=OUT}
+C {lab_pin.sym} 520 -110 1 1 {name=p21 sig_type=std_logic lab=OUT}
+N 520 -30 520 -10 {lab=VSS}
+C {lab_pin.sym} 520 -10 3 1 {name=p22 sig_type=std_logic lab=VSS}
+N 480 -60 460 -60 {lab=N1}
+C {lab_pin.sym} 460 -60 0 0 {name=p23 sig_type=std_logic lab=N1}
+N 520 -60 540 -60 {lab=VSS}
+C {lab_pin.sym} 540 -60 0 1 {name=p24 sig_type=std_logic lab=VSS}
+T {pull-down, sized so that n1 sits near d1: 0.1 to 0.2 mV of systematic offset} 550 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 0 0 {name=M8
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 820 -90 820 -110 {lab=SPLIT}
+C {lab_pin.sym} 820 -110 1 1 {name=p25 sig_type=std_logic lab=SPLIT}
+N 820 -30 820 -10 {lab=VSS}
+C {lab_pin.sym} 820 -10 3 1 {name=p26 sig_type=std_logic lab=VSS}
+N 780 -60 760 -60 {lab=N1}
+C {lab_pin.sym} 760 -60 0 0 {name=p27 sig_type=std_logic lab=N1}
+N 820 -60 840 -60 {lab=VSS}
+C {lab_pin.sym} 840 -60 0 1 {name=p28 sig_type=std_logic lab=VSS}
+T {half of m6: takes its share of ib away from the pull-up's mirror} 850 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MB
+l=2u
+w=12u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 820 -470 820 -450 {lab=SPLIT}
+C {lab_pin.sym} 820 -450 3 1 {name=p29 sig_type=std_logic lab=SPLIT}
+N 820 -530 820 -550 {lab=VDD}
+C {lab_pin.sym} 820 -550 1 1 {name=p30 sig_type=std_logic lab=VDD}
+N 780 -500 760 -500 {lab=PB}
+C {lab_pin.sym} 760 -500 0 0 {name=p31 sig_type=std_logic lab=PB}
+N 820 -500 840 -500 {lab=VDD}
+C {lab_pin.sym} 840 -500 0 1 {name=p32 sig_type=std_logic lab=VDD}
+T {ib, three bias units; the pull-up carries ten times what m8 leaves of it} 850 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=M10
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1120 -90 1120 -110 {lab=SPLIT}
+C {lab_pin.sym} 1120 -110 1 1 {name=p33 sig_type=std_logic lab=SPLIT}
+N 1120 -30 1120 -10 {lab=VSS}
+C {lab_pin.sym} 1120 -10 3 1 {name=p34 sig_type=std_logic lab=VSS}
+N 1080 -60 1060 -60 {lab=SPLIT}
+C {lab_pin.sym} 1060 -60 0 0 {name=p35 sig_type=std_logic lab=SPLIT}
+N 1120 -60 1140 -60 {lab=VSS}
+C {lab_pin.sym} 1140 -60 0 1 {name=p36 sig_type=std_logic lab=VSS}
+T {mirror of what is left of ib into m9} 1150 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=M11
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1420 -90 1420 -110 {lab=P1}
+C {lab_pin.sym} 1420 -110 1 1 {name=p37 sig_type=std_logic lab=P1}
+N 1420 -30 1420 -10 {lab=VSS}
+C {lab_pin.sym} 1420 -10 3 1 {name=p38 sig_type=std_logic lab=VSS}
+N 1380 -60 1360 -60 {lab=SPLIT}
+C {lab_pin.sym} 1360 -60 0 0 {name=p39 sig_type=std_logic lab=SPLIT}
+N 1420 -60 1440 -60 {lab=VSS}
+C {lab_pin.sym} 1440 -60 0 1 {name=p40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -500 0 0 {name=M9
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 1420 -470 1420 -450 {lab=P1}
+C {lab_pin.sym} 1420 -450 3 1 {name=p41 sig_type=std_logic lab=P1}
+N 1420 -530 1420 -550 {lab=VDD}
+C {lab_pin.sym} 1420 -550 1 1 {name=p42 sig_type=std_logic lab=VDD}
+N 1380 -500 1360 -500 {lab=P1}
+C {lab_pin.sym} 1360 -500 0 0 {name=p43 sig_type=std_logic lab=P1}
+N 1420 -500 1440 -500 {lab=VDD}
+C {lab_pin.sym} 1440 -500 0 1 {name=p44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=M7
+l=1u
+w=40u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 1720 -470 1720 -450 {lab=OUT}
+C {lab_pin.sym} 1720 -450 3 1 {name=p45 sig_type=std_logic lab=OUT}
+N 1720 -530 1720 -550 {lab=VDD}
+C {lab_pin.sym} 1720 -550 1 1 {name=p46 sig_type=std_logic lab=VDD}
+N 1680 -500 1660 -500 {lab=P1}
+C {lab_pin.sym} 1660 -500 0 0 {name=p47 sig_type=std_logic lab=P1}
+N 1720 -500 1740 -500 {lab=VDD}
+C {lab_pin.sym} 1740 -500 0 1 {name=p48 sig_type=std_logic lab=VDD}
+T {pull-up, ten times m9: 150 uA at most at 27 c, 116 uA at -40 c, 70 uA at rest} 1750 -540 0 0 0.2 0.2 {}
+T {its gate follows vdd through m9, and the miller capacitor stays on the nmos side} 1750 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RZ
 w=1u
-l=30u
+l=4u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 400 -330 400 -350 {lab=N1}
-C {lab_pin.sym} 400 -350 1 1 {name=p29 sig_type=std_logic lab=N1}
-N 400 -270 400 -250 {lab=NZ}
-C {lab_pin.sym} 400 -250 3 1 {name=p30 sig_type=std_logic lab=NZ}
-T {nulling resistor, 7.9 kohm, above 1/gm6} 430 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -160 0 0 {name=CC
+N 500 -330 500 -350 {lab=N1}
+C {lab_pin.sym} 500 -350 1 1 {name=p49 sig_type=std_logic lab=N1}
+N 500 -270 500 -250 {lab=NZ}
+C {lab_pin.sym} 500 -250 3 1 {name=p50 sig_type=std_logic lab=NZ}
+T {nulling resistor, 1 kohm with the switch} 530 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RX
+w=1u
+l=450u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 800 -330 800 -350 {lab=NZ}
+C {lab_pin.sym} 800 -350 1 1 {name=p51 sig_type=std_logic lab=NZ}
+N 800 -270 800 -250 {lab=NX}
+C {lab_pin.sym} 800 -250 3 1 {name=p52 sig_type=std_logic lab=NX}
+T {reservoir lag resistor, 610 kohm: with cc it sets a zero near 20 khz} 830 -340 0 0 0.2 0.2 {}
+T {under the loop's crossing at 100 nf, and with n1's own capacitance} 830 -320 0 0 0.2 0.2 {}
+T {a pole near 2 mhz above its crossing at 10 nf} 830 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MS
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1120 -330 1120 -350 {lab=NZ}
+C {lab_pin.sym} 1120 -350 1 1 {name=p53 sig_type=std_logic lab=NZ}
+N 1120 -270 1120 -250 {lab=NX}
+C {lab_pin.sym} 1120 -250 3 1 {name=p54 sig_type=std_logic lab=NX}
+N 1080 -300 1060 -300 {lab=SHORT}
+C {lab_pin.sym} 1060 -300 0 0 {name=p55 sig_type=std_logic lab=SHORT}
+N 1120 -300 1140 -300 {lab=VSS}
+C {lab_pin.sym} 1140 -300 0 1 {name=p56 sig_type=std_logic lab=VSS}
+T {shorts rx unless reservoir is high} 1150 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CC
 model=cap_cmim
-w=56u
-l=56u
+w=110u
+l=110u
 m=1
 spiceprefix=X}
-N 400 -190 400 -210 {lab=NZ}
-C {lab_pin.sym} 400 -210 1 1 {name=p31 sig_type=std_logic lab=NZ}
-N 400 -130 400 -110 {lab=OUT}
-C {lab_pin.sym} 400 -110 3 1 {name=p32 sig_type=std_logic lab=OUT}
-T {miller cap, 4.7 pF for 2.2 MHz at slow, -40 c} 430 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -300 0 0 {name=CP1
+N 1400 -330 1400 -350 {lab=NX}
+C {lab_pin.sym} 1400 -350 1 1 {name=p57 sig_type=std_logic lab=NX}
+N 1400 -270 1400 -250 {lab=OUT}
+C {lab_pin.sym} 1400 -250 3 1 {name=p58 sig_type=std_logic lab=OUT}
+T {miller cap, 18 pF: about 70 times n1's own capacitance} 1430 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -500 0 0 {name=MI1
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 2020 -470 2020 -450 {lab=SHORT}
+C {lab_pin.sym} 2020 -450 3 1 {name=p59 sig_type=std_logic lab=SHORT}
+N 2020 -530 2020 -550 {lab=VDD}
+C {lab_pin.sym} 2020 -550 1 1 {name=p60 sig_type=std_logic lab=VDD}
+N 1980 -500 1960 -500 {lab=RESERVOIR}
+C {lab_pin.sym} 1960 -500 0 0 {name=p61 sig_type=std_logic lab=RESERVOIR}
+N 2020 -500 2040 -500 {lab=VDD}
+C {lab_pin.sym} 2040 -500 0 1 {name=p62 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -300 0 0 {name=MI2
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2020 -330 2020 -350 {lab=SHORT}
+C {lab_pin.sym} 2020 -350 1 1 {name=p63 sig_type=std_logic lab=SHORT}
+N 2020 -270 2020 -250 {lab=VSS}
+C {lab_pin.sym} 2020 -250 3 1 {name=p64 sig_type=std_logic lab=VSS}
+N 1980 -300 1960 -300 {lab=RESERVOIR}
+C {lab_pin.sym} 1960 -300 0 0 {name=p65 sig_type=std_logic lab=RESERVOIR}
+N 2020 -300 2040 -300 {lab=VSS}
+C {lab_pin.sym} 2040 -300 0 1 {name=p66 sig_type=std_logic lab=VSS}
+T {mode inverter, static} 2050 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CIN
+model=cap_cmim
+w=58u
+l=58u
+m=1
+spiceprefix=X}
+N -200 170 -200 150 {lab=INP}
+C {lab_pin.sym} -200 150 1 1 {name=p75 sig_type=std_logic lab=INP}
+N -200 230 -200 250 {lab=VSS}
+C {lab_pin.sym} -200 250 3 1 {name=p76 sig_type=std_logic lab=VSS}
+T {input shunt, 5 pF: inp is driven through r2, about 84 kohm, and without it} -170 160 0 0 0.2 0.2 {}
+T {n1 reaches inp through m2's gate-drain overlap and cost 13 deg at 10 nF} -170 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 -300 0 0 {name=CP1
 model=cparasitic
 C=20f
 spiceprefix=X}
-N 800 -330 800 -350 {lab=N1}
-C {lab_pin.sym} 800 -350 1 1 {name=p33 sig_type=std_logic lab=N1}
-N 800 -270 800 -250 {lab=VSS}
-C {lab_pin.sym} 800 -250 3 1 {name=p34 sig_type=std_logic lab=VSS}
-T {first-stage output, 60 um of wire} 830 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -160 0 0 {name=CP2
+N 2300 -330 2300 -350 {lab=N1}
+C {lab_pin.sym} 2300 -350 1 1 {name=p67 sig_type=std_logic lab=N1}
+N 2300 -270 2300 -250 {lab=VSS}
+C {lab_pin.sym} 2300 -250 3 1 {name=p68 sig_type=std_logic lab=VSS}
+T {first-stage output, 60 um of wire} 2330 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 -160 0 0 {name=CP2
 model=cparasitic
 C=10f
 spiceprefix=X}
-N 800 -190 800 -210 {lab=NZ}
-C {lab_pin.sym} 800 -210 1 1 {name=p35 sig_type=std_logic lab=NZ}
-N 800 -130 800 -110 {lab=VSS}
-C {lab_pin.sym} 800 -110 3 1 {name=p36 sig_type=std_logic lab=VSS}
-T {miller node, 30 um of wire} 830 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -20 0 0 {name=CP3
+N 2300 -190 2300 -210 {lab=NZ}
+C {lab_pin.sym} 2300 -210 1 1 {name=p69 sig_type=std_logic lab=NZ}
+N 2300 -130 2300 -110 {lab=VSS}
+C {lab_pin.sym} 2300 -110 3 1 {name=p70 sig_type=std_logic lab=VSS}
+T {miller node, 30 um of wire} 2330 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 -20 0 0 {name=CP3
 model=cparasitic
 C=50f
 spiceprefix=X}
-N 800 -50 800 -70 {lab=OUT}
-C {lab_pin.sym} 800 -70 1 1 {name=p37 sig_type=std_logic lab=OUT}
-N 800 10 800 30 {lab=VSS}
-C {lab_pin.sym} 800 30 3 1 {name=p38 sig_type=std_logic lab=VSS}
-T {out, 150 um of wide wire to the pad} 830 -60 0 0 0.2 0.2 {}
+N 2300 -50 2300 -70 {lab=OUT}
+C {lab_pin.sym} 2300 -70 1 1 {name=p71 sig_type=std_logic lab=OUT}
+N 2300 10 2300 30 {lab=VSS}
+C {lab_pin.sym} 2300 30 3 1 {name=p72 sig_type=std_logic lab=VSS}
+T {out, 150 um of wide wire to the pad} 2330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 120 0 0 {name=CP4
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 2300 90 2300 70 {lab=P1}
+C {lab_pin.sym} 2300 70 1 1 {name=p73 sig_type=std_logic lab=P1}
+N 2300 150 2300 170 {lab=VSS}
+C {lab_pin.sym} 2300 170 3 1 {name=p74 sig_type=std_logic lab=VSS}
+T {pull-up gate, 60 um of wire} 2330 80 0 0 0.2 0.2 {}

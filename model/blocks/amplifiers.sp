@@ -24,7 +24,7 @@ bpg2 lpg2 0 v = v(lpg) + 0.05
 einp2 inp2 inm lpg2 pg2 1
 
 * the followers at their inputs' levels, loaded as in the application
-xbufref vdd 0 vrefi vref vref nb pb kragap_buf
+xbufref vdd 0 vrefi vref vref nb pb 0 kragap_buf
 bvrefi vrefi 0 v = v(lvrefi)
 rload_ref vref 0 20k
 xbuftemp vdd 0 vtempi vtemp vtemp nb pb kragap_buf_temp
