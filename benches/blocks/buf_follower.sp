@@ -1,94 +1,118 @@
-kragap_buf as a unity-gain follower into the off-chip load
-.include ../../build/netlist/kragap_buf.spice
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
-.param temp_c=27
-.param vin=1.04
-.options temp={temp_c}
+kragap followers on the real bias, each into 20 kOhm and cload
 .options method=gear reltol=1e-4
 
-* the Miller node starts undefined and trips a singular-matrix warning at
-* -40 c, so it gets a starting value along with the output
-.nodeset v(out)={vin} v(inm)={vin} v(xdut.nz)=0.75
-
-* supply through 1 ohm, cell current sensed at its own pin
+* The follower's mode follows the load: RESERVOIR is tied high for 10 nF and
+* more on VREF. VTEMP keeps the fixture's 5 pF then, and its figures are left out.
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 1
-vsense vdd vdd_cell 0
+vreservoir reservoir 0 {cload > 1n ? vdd : 0}
 
-* bias fixture, PTAT current into the NB and PB diodes
-ibias_n vdd nb {5u*(273.15+temp_c)/300.15}
-xbias_n nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1
-ibias_p pb 0 {5u*(273.15+temp_c)/300.15}
-xbias_p pb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1
+* bias from IPTAT, 5 uA at 27 C as the core's MPB gives it
+biptat vdd iptat i = 5u * (temper + 273.15) / 300.15
+xbias vdd 0 iptat nb pb kragap_bias
+xwire_nb nb 0 cparasitic C=40f
+xwire_pb pb 0 cparasitic C=40f
 
-* input through 1 kOhm, 10 mV step at 2 us for the transient
-vin in 0 dc {vin} ac 0 pulse({vin} {vin+0.01} 2u 1n 1n 1 2)
-rin in inp 1k
+* inputs at the core's levels, through the resistance of R2 and of R3
+vvrefi vref_source 0 dc 1.04 ac 0
+rvrefi vref_source vrefi 84k
+xwire_vrefi vrefi 0 cparasitic C=30f
+bvtempi vtemp_source 0 v = 0.503 * (temper + 273.15) / 300.15
+rvtempi vtemp_source vtempi 102k
+xwire_vtempi vtempi 0 cparasitic C=30f
 
-* follower with the Tian probe between OUT and INM, + terminal on the
-* measured node (sign checked on a one-pole loop)
-xdut vdd_cell 0 inp inm out nb pb kragap_buf
-vprobe inm out dc 0 ac 0
-iprobe 0 inm dc 0 ac 0
+* Tian probes between OUT and INM, + terminal on the measured node
+xbufref vdd 0 vrefi inm_ref vref nb pb reservoir kragap_buf
+vprobe_ref inm_ref vref dc 0 ac 0
+iprobe_ref 0 inm_ref dc 0 ac 0
+rload_ref vref 0 20k
+cload_ref vref 0 {cload}
 
-rload out 0 20k
-cload out 0 5p
+xbuftemp vdd 0 vtempi inm_temp vtemp nb pb kragap_buf_temp
+vprobe_temp inm_temp vtemp dc 0 ac 0
+iprobe_temp 0 inm_temp dc 0 ac 0
+rload_temp vtemp 0 20k
+cload_temp vtemp 0 {cload > 1n ? 5p : cload}
+
+* one-pole loop, 1 MHz crossing, wired and read as the followers: its margin
+* must come out at 90 deg, or the probe or the formula has the wrong sign
+gcheck 0 check_out check_in check_inm 1m
+rcheck check_out 0 1meg
+ccheck check_out 0 159p
+vcheck_in check_in 0 dc 0 ac 0
+vprobe_check check_inm check_out dc 0 ac 0
+iprobe_check 0 check_inm dc 0 ac 0
+
+* the zero-current state is a solution of each follower too
+.nodeset v(vref)=1.04 v(inm_ref)=1.04 v(vtemp)=0.5 v(inm_temp)=0.5
 
 .control
 set num_threads=1
-
 op
-let offset_mv = (v(out) - v(inp)) * 1000
-let idd_ua = i(vsense) * 1e6
-print offset_mv idd_ua
+set reservoir = 0
+if v(reservoir) > 1
+  set reservoir = 1
+end
+let vref_offset_mv = (v(vref) - v(vrefi)) * 1000
+let vtemp_offset_mv = (v(vtemp) - v(vtempi)) * 1000
+print vref_offset_mv
+if $reservoir = 0
+  print vtemp_offset_mv
+end
 
-* loop gain by Tian, voltage then current injection
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 10 1g
-let v1 = v(inm)
-let i1 = i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10 1g
-let v2 = v(inm)
-let i2 = i(vprobe)
-let loop = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
+* voltage then current injection at every probe; T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
+alter vprobe_ref acmag=1
+alter vprobe_temp acmag=1
+alter vprobe_check acmag=1
+ac dec 40 1 1g
+alter vprobe_ref acmag=0
+alter vprobe_temp acmag=0
+alter vprobe_check acmag=0
+alter iprobe_ref acmag=1
+alter iprobe_temp acmag=1
+alter iprobe_check acmag=1
+ac dec 40 1 1g
+alter iprobe_ref acmag=0
+alter iprobe_temp acmag=0
+alter iprobe_check acmag=0
+
+let loop = -1/(1 - 1/(2*(ac1.i(vprobe_check)*ac2.v(check_inm) - ac1.v(check_inm)*ac2.i(vprobe_check)) + ac1.v(check_inm) + ac2.i(vprobe_check)))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac ugf_hz when loop_db=0 cross=1
-meas ac phase_ugf find loop_deg at=ugf_hz
-meas ac loop_gain_db find loop_db at=10
-let pm_deg = 180 + phase_ugf
-print ugf_hz pm_deg loop_gain_db
+meas ac check_ugf when loop_db=0 cross=1
+meas ac check_phase find loop_deg at=check_ugf
+let check_pm = 180 + check_phase
+if abs(check_pm - 90) > 2
+  echo "error: one-pole check loop gave $&check_pm deg, not 90"
+  quit 1
+end
 
-* supply rejection at 1 kHz
-alter iprobe acmag=0
+let loop = -1/(1 - 1/(2*(ac1.i(vprobe_ref)*ac2.v(inm_ref) - ac1.v(inm_ref)*ac2.i(vprobe_ref)) + ac1.v(inm_ref) + ac2.i(vprobe_ref)))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac vref_ugf_hz when loop_db=0 cross=1
+meas ac vref_phase find loop_deg at=vref_ugf_hz
+let vref_pm_deg = 180 + vref_phase
+print vref_pm_deg
+
+if $reservoir = 0
+  let loop = -1/(1 - 1/(2*(ac1.i(vprobe_temp)*ac2.v(inm_temp) - ac1.v(inm_temp)*ac2.i(vprobe_temp)) + ac1.v(inm_temp) + ac2.i(vprobe_temp)))
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac vtemp_ugf_hz when loop_db=0 cross=1
+  meas ac vtemp_phase find loop_deg at=vtemp_ugf_hz
+  let vtemp_pm_deg = 180 + vtemp_phase
+  print vtemp_pm_deg
+end
+
+* each follower's own supply rejection, inputs held
 alter vsupply acmag=1
 ac lin 1 1k 1k
-let psrr_1k_db = -db(v(out))
-print psrr_1k_db
-
-* 10 mV input step, settling to 0.1 mV
-alter vsupply acmag=0
-tran 5n 10u
-linearize v(out)
-let final = v(out)[length(v(out)) - 1]
-let start = v(out)[0]
-let error = abs(v(out) - final)
-let index = length(error) - 1
-while index > 0
-  if error[index] > 1e-4
-    break
-  end
-  let index = index - 1
+let vref_psrr_1k_db = -db(v(vref))
+let vtemp_psrr_1k_db = -db(v(vtemp))
+print vref_psrr_1k_db
+if $reservoir = 0
+  print vtemp_psrr_1k_db
 end
-let settle_ns = time[index] * 1e9 - 2000
-let overshoot_pct = (vecmax(v(out)) - final) / (final - start) * 100
-print settle_ns overshoot_pct
 .endc
 .end
