@@ -16,7 +16,8 @@ vsupply supply 0 {vdd}
 * from the operating point at tstart, the corner's own temperature under signoff, and
 * step out 1 C at a time, each point from the last, so a fallback first point would be
 * carried along; post.tcl refuses a log that shows one. tstart appears twice; the
-* reader keeps one.
+* reader keeps one. meas/seeded.tcl solves -40 and 125 C again alone, each from its
+* own power-up, into temp_alone.dat, and post.tcl compares them with the sweep.
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,20 +29,5 @@ unset wr_vecnames
 set appendwrite
 dc temp $&tstart 125 1
 wrdata temp.dat v(vref) v(vtemp) v(xdut.va)
-
-* both ends solved again alone, from the node sets only, for post.tcl to compare
-* with the sweep: a state carried along the sweep would show there
-option temp=-40
-op
-let vref_alone = v(vref)
-let vtemp_alone = v(vtemp)
-let va_alone = v(xdut.va)
-echo "-40 $&vref_alone $&vtemp_alone $&va_alone" > temp_alone.dat
-option temp=125
-op
-let vref_alone = v(vref)
-let vtemp_alone = v(vtemp)
-let va_alone = v(xdut.va)
-echo "125 $&vref_alone $&vtemp_alone $&va_alone" >> temp_alone.dat
 .endc
 .end

@@ -57,19 +57,5 @@ foreach walk dc1 dc2 dc3
 end
 setscale temperature
 wrdata temp.dat vref vtemp va
-
-* both ends solved again alone, as in the temperature sweep
-option temp=-40
-op
-let vref_alone = v(vref)
-let vtemp_alone = v(vtemp)
-let va_alone = v(xdut.va)
-echo "-40 $&vref_alone $&vtemp_alone $&va_alone" > temp_alone.dat
-option temp=125
-op
-let vref_alone = v(vref)
-let vtemp_alone = v(vtemp)
-let va_alone = v(xdut.va)
-echo "125 $&vref_alone $&vtemp_alone $&va_alone" >> temp_alone.dat
 .endc
 .end

@@ -78,6 +78,86 @@ proc lastPoint {raw} {
     return $result
 }
 
+# a bench deck with signoff's header and cells and the given node sets; a deck's own
+# .param gives way to the header's, and an at value that nothing in the deck reads
+# fails the run before a seed's minute is spent
+proc benchDeck {bench header netlist fixtureText nodesetFile} {
+    global root
+    set deck {}
+    foreach line [split [slurp [file join $root benches $bench.sp]] \n] {
+        switch -regexp -matchvar match -- $line {
+            {^\.include kit_tt\.spice$} {lappend deck ".include $header"}
+            {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
+            {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
+            {^\.include kragap_nodeset\.spice$} {lappend deck ".include $nodesetFile"}
+            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
+            default {lappend deck $line}
+        }
+    }
+    set deckText [join $deck \n]
+    set context {}
+    foreach {match path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $deckText] {
+        if {$path ni [list $header $nodesetFile]} {
+            append context [slurp $path] \n
+        }
+    }
+    set deck [split [applyHeader $deckText [slurp $header] [environment SIGNOFF_CORNER] $context] \n]
+    if {[lsearch -exact $deck ".control"] < 0} {
+        error "benches/$bench.sp has no .control section"
+    }
+    return $deck
+}
+
+# power-up from 0 V, 60 us with the supply ramped in 10 us; its end state on the
+# blocks' own nets, as node voltages
+proc seed {name header netlist fixtureText} {
+    spit $name.sp [join [list "kragap power-up for the operating point's node sets" \
+        ".include $header" [cells $netlist] $fixtureText \
+        "vsupply supply 0 pwl(0 0 10u \{vdd\})" \
+        ".options method=gear reltol=1e-4 interp" \
+        ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write $name.raw" \
+        ".endc" ".end"] \n]\n
+    ngspice $name.sp $name.log
+    set seeded [lastPoint $name.raw]
+    if {[dict size $seeded] < 20} {
+        error "$name.raw gave [dict size $seeded] node sets"
+    }
+    return $seeded
+}
+
+proc nodesetLines {seeded} {
+    set lines {}
+    foreach {node value} $seeded {
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return $lines
+}
+
+# the deck run with each setting in turn until its operating point holds
+proc runAttempts {deck name} {
+    global attempts
+    foreach attempt $attempts {
+        lassign $attempt seededNodes settings
+        set lines $deck
+        if {!$seededNodes} {
+            set lines [lsearch -all -inline -not -regexp $lines {^\.include \S*nodeset\S*$}]
+        }
+        set control [lsearch -exact $lines ".control"]
+        spit $name.sp [join [linsert $lines $control $settings] \n]\n
+        if {![catch {ngspice $name.sp $name.log} message]} {
+            return
+        }
+        if {[string first "fell back" $message] < 0 || $attempt eq [lindex $attempts end]} {
+            error $message
+        }
+        file rename -force $name.log ${name}_[llength [glob -nocomplain ${name}_*.log]].log
+    }
+}
+
+# temperatures at which a sweep's points are solved again alone, each from its own
+# power-up at that temperature, for post.tcl to compare with the sweep
+set alone {temp {-40 125} temp_points {-40 125}}
+
 set bench [lindex $argv 0]
 set post [lindex $argv 1]
 if {$bench eq "" || ![file readable [file join $root benches $bench.sp]]} {
@@ -95,51 +175,9 @@ if {[catch {
     set top [file join $root spice kragap.spice]
     set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]
 
-    # the bench deck with signoff's header and cells and the seed's node sets
-    set deck {}
-    foreach line [split [slurp [file join $root benches $bench.sp]] \n] {
-        switch -regexp -matchvar match -- $line {
-            {^\.include kit_tt\.spice$} {lappend deck ".include $header"}
-            {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
-            {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
-            {^\.include kragap_nodeset\.spice$} {lappend deck ".include seed_nodeset.spice"}
-            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
-            default {lappend deck $line}
-        }
-    }
-
-    # Signoff's header holds the corner's vdd and params and every at value, and a
-    # deck's own .param after it would override it without a word. The deck's line
-    # gives way, and an at value that nothing in the deck reads fails the run before
-    # the seed's minute is spent.
-    set deckText [join $deck \n]
-    set context {}
-    foreach {match path} [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $deckText] {
-        if {$path ni [list $header seed_nodeset.spice]} {
-            append context [slurp $path] \n
-        }
-    }
-    set deck [split [applyHeader $deckText [slurp $header] [environment SIGNOFF_CORNER] $context] \n]
-    if {[lsearch -exact $deck ".control"] < 0} {
-        error "benches/$bench.sp has no .control section"
-    }
-
-    # power-up from 0 V, 60 us with the supply ramped in 10 us
-    spit seed.sp [join [list "kragap power-up for the operating point's node sets" \
-        ".include $header" [cells $netlist] $fixtureText \
-        "vsupply supply 0 pwl(0 0 10u \{vdd\})" \
-        ".options method=gear reltol=1e-4 interp" \
-        ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write seed.raw" \
-        ".endc" ".end"] \n]\n
-    ngspice seed.sp seed.log
-    set nodesets {}
-    set seeded [lastPoint seed.raw]
-    foreach {node value} $seeded {
-        lappend nodesets ".nodeset v($node)=$value"
-    }
-    if {[llength $nodesets] < 20} {
-        error "seed.raw gave [llength $nodesets] node sets"
-    }
+    set deck [benchDeck $bench $header $netlist $fixtureText seed_nodeset.spice]
+    set seeded [seed seed $header $netlist $fixtureText]
+    set nodesets [nodesetLines $seeded]
 
     # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
     # the far side of each probe, the operating point at tt falls back to a
@@ -153,22 +191,28 @@ if {[catch {
         }
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
+    runAttempts $deck run
 
-    foreach attempt $attempts {
-        lassign $attempt seededNodes settings
-        set lines $deck
-        if {!$seededNodes} {
-            set lines [lsearch -all -inline -not -exact $lines ".include seed_nodeset.spice"]
+    # the op deck at each of those temperatures, with the header's .temp replaced
+    if {[dict exists $alone $bench]} {
+        set points {}
+        foreach temperature [dict get $alone $bench] {
+            set headerText [slurp $header]
+            if {[regsub -all -line {^\.temp\s+\S+\s*$} $headerText ".temp $temperature" headerText] != 1} {
+                error "$header holds no single .temp line"
+            }
+            set name alone_$temperature
+            spit $name.header.spice $headerText
+            set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText]
+            spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
+            file delete -force op.dat
+            runAttempts [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice] $name
+            set values [string trim [slurp op.dat]]
+            file rename -force op.dat $name.dat
+            lassign $values vref vtemp va
+            lappend points "$temperature $vref $vtemp $va"
         }
-        set control [lsearch -exact $lines ".control"]
-        spit run.sp [join [linsert $lines $control $settings] \n]\n
-        if {![catch {ngspice run.sp run.log} message]} {
-            break
-        }
-        if {[string first "fell back" $message] < 0 || $attempt eq [lindex $attempts end]} {
-            error $message
-        }
-        file rename -force run.log run_[llength [glob -nocomplain run_*.log]].log
+        spit temp_alone.dat [join $points \n]\n
     }
 
     if {$post ne ""} {
