@@ -1,6 +1,6 @@
 set r2_units 152
-set r3_units 169
-set rhigh_length 5
+set r3_units 161
+set rhigh_length 7.5
 if {![info exists gds_path]} {
     set gds_path build/layout/kragap_core.gds
 }

@@ -189,7 +189,7 @@ C {lab_pin.sym} 500 -200 1 1 {name=l43 sig_type=std_logic lab=VREFI,r2n[150:0]}
 N 500 -120 500 -100 {lab=r2n[150:0],QB3}
 C {lab_pin.sym} 500 -100 3 1 {name=l44 sig_type=std_logic lab=r2n[150:0],QB3}
 T {r2/r1 at the box-optimal point of the temp bench at tt} 530 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=R3[168:0]
+C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=R3[160:0]
 w=2u
 l=4u
 model=rppd
@@ -197,14 +197,14 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1000 -180 1000 -200 {lab=VTEMPI,r3n[167:0]}
-C {lab_pin.sym} 1000 -200 1 1 {name=l45 sig_type=std_logic lab=VTEMPI,r3n[167:0]}
-N 1000 -120 1000 -100 {lab=r3n[167:0],R3RH}
-C {lab_pin.sym} 1000 -100 3 1 {name=l46 sig_type=std_logic lab=r3n[167:0],R3RH}
+N 1000 -180 1000 -200 {lab=VTEMPI,r3n[159:0]}
+C {lab_pin.sym} 1000 -200 1 1 {name=l45 sig_type=std_logic lab=VTEMPI,r3n[159:0]}
+N 1000 -120 1000 -100 {lab=r3n[159:0],R3RH}
+C {lab_pin.sym} 1000 -100 3 1 {name=l46 sig_type=std_logic lab=r3n[159:0],R3RH}
 T {vtemp 0.50 V at 27 C} 1030 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 -150 0 0 {name=RH3
 w=1u
-l=5u
+l=7.5u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -214,4 +214,5 @@ N 1500 -180 1500 -200 {lab=R3RH}
 C {lab_pin.sym} 1500 -200 1 1 {name=l47 sig_type=std_logic lab=R3RH}
 N 1500 -120 1500 -100 {lab=VSS}
 C {lab_pin.sym} 1500 -100 3 1 {name=l48 sig_type=std_logic lab=VSS}
-T {rhigh share of r3, its falling tc straightens vtemp} 1530 -240 0 0 0.2 0.2 {}
+T {rhigh share of r3, its falling tc straightens vtemp,
+7.5u long to balance the bow at slow_cold and fast_hot} 1530 -260 0 0 0.2 0.2 {}
