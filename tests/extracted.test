@@ -91,8 +91,8 @@ test extracted-npn-known {the schematic holds 24, 192 and 24 units} -body {
     npn_units [devices $schematic]
 } -result {qb2 192 qb3 24 va 24}
 
-test extracted-string-known {the schematic's R3 is 169 rppd units and one rhigh} -body {
+test extracted-string-known {the schematic's R3 is 161 rppd units and one rhigh} -body {
     string_units [devices $schematic] vtempi vss
-} -result {rhigh 1 rppd 169}
+} -result {rhigh 1 rppd 161}
 
 cleanupTests
