@@ -448,3 +448,68 @@ the sweep's -40 C point then equals the point solved alone to 0.1 uV. The box
 TC at tt moved from 9.61 to 9.28 ppm/C (9.609 in ``signoff sim
 signoff/kragap.toml temp --corner tt`` at 301fadc, 9.277 after); slow_cold
 and fast_hot moved by less than 0.01 ppm/C.
+
+VREF follower's margin at 10 nF lost to its source resistance
+--------------------------------------------------------------
+*Seen:* the follower bench (``benches/blocks/buf_follower.sp``) at slow_cold
+with 10 nF on VREF and RESERVOIR high gave 46.3 degrees when the input came
+through 84 kOhm, the resistance of R2 at VREFI, and 59.1 degrees through
+1 kOhm.
+
+*Cause:* near the loop's crossing the gain node N1 swings about 30 times the
+input, because of the lag resistor that RESERVOIR puts in series with the
+Miller capacitor, and it couples back to the input through the pair's
+gate-drain overlap. Through 84 kOhm the input then carried 0.3 of the injected
+signal with 53 degrees of lead at 500 kHz.
+
+*Fix:* 5 pF of cap_cmim from INP to VSS inside kragap_buf. The margin at
+slow_cold and 10 nF is then 61.4 degrees.
+
+Follower gain margin of 6.5 dB with a 5 kOhm nulling resistor
+-------------------------------------------------------------
+*Seen:* a hand deck of the class-AB VREF follower at tt with no load
+capacitor gave 105 degrees of phase margin but only 6.5 dB of gain margin.
+
+*Cause:* above the zero of the nulling resistor the loop gain flattens at
+gm1·RZ, about -5.6 dB, until the poles of the pull-up mirror near 60 MHz.
+
+*Fix:* RZ of 1 kOhm (rppd 1u by 4u), for 11 to 12 dB of gain margin.
+
+Followers' systematic offset
+----------------------------
+*Seen:* the follower bench gave offsets of -2.7 mV (VTEMP) and -0.86 mV
+(VREF) at fast_hot on the earlier cells.
+
+*Cause:* the mirror's diode D1 sat near 1.2 V while the gain node N1 sat at
+0.6 to 0.7 V, so the mirror's two sides ran at unequal drain voltages.
+
+*Fix:* a smaller second-stage NMOS (VREF 4u by 2u, VTEMP 20u by 2u) and a
+shorter, wider VTEMP mirror (16u by 8u), which bring N1 to D1. The offsets are
+now -0.10 to -0.22 mV at every corner.
+
+VTEMP bowed again behind the new follower
+-----------------------------------------
+*Seen:* with the redesigned VTEMP follower, ``temp`` on the extracted core
+(R3 of 169 units, rhigh 1u by 5u) gave vtemp_nonlin_pct of 0.294, 0.263 and
+0.336 at tt, slow_cold and fast_hot against the limit of 0.3. VTEMP lay within
+0.2 mV of its line up to 100 C and rose 0.81 mV above it at 125 C (tt), where
+its slope reached 1.74 mV/C against 1.67 mV/C below 50 C.
+
+*Cause:* the earlier follower's offset drifted with temperature and had hidden
+the core's own bow. The bow comes from the collector-substrate junction of the
+npn units (the model's ibcip): each unit leaks about 80 pA to the substrate at
+125 C, so Q2's 192 units draw about 14 nA more from their branch than Q1's 24,
+which raises ΔVBE and VTEMP. With the substrate terminals of Q1 and Q2 tied to
+their collectors in a hand copy of the extracted deck at tt, the excess at
+125 C fell from 0.81 to 0.29 mV. The drain leakage of MP4, named as the cause
+in "VTEMP bent at 125 C, then bowed on the extracted core", is not it: with
+its drain areas set to zero VTEMP moved by 0.09 uV at 125 C.
+
+*Fix:* rhigh 1u by 7.5u and R3 of 161 units, in the schematic and the layout:
+0.118% at tt, 0.187% at slow_cold and 0.188% at fast_hot, with VTEMP 0.4997 V
+at tt and 27 C and the box TC of VREF unchanged (``signoff sim
+signoff/kragap.toml temp --samples 0`` at each corner, commit 06516df). A
+1u by 8u unit with 161 units gave 0.144, 0.228 and 0.161%. The rhigh share
+moves with the corners' rhigh-to-rppd sheet ratio (0.83 at fast_hot, 1.14 at
+slow_cold), so a longer unit helps fast_hot and hurts slow_cold, and 7.5u
+balances the two; a parabola follows the leakage's upturn only so far.
