@@ -108,12 +108,24 @@ proc benchDeck {bench header netlist fixtureText nodesetFile} {
     return $deck
 }
 
-# power-up from 0 V, 60 us with the supply ramped in 10 us; its end state on the
-# blocks' own nets, as node voltages
-proc seed {name header netlist fixtureText} {
+# The supply at which a deck solves its operating point: the DC value of its
+# vsupply, or vdd where the source gives none, with the deck's own .param lines
+# that the value may name.
+proc deckSupply {deck} {
+    set line [lsearch -inline -regexp $deck {^vsupply\s}]
+    set supply "\{vdd\}"
+    if {[regexp {^vsupply\s+\S+\s+\S+\s+(?:dc\s+)?(\{[^\}]+\}|[-+0-9.eE]+[a-zA-Z]*)(\s|$)} $line -> value]} {
+        set supply $value
+    }
+    return [list $supply [lsearch -all -inline -regexp $deck {^\.param\s}]]
+}
+
+# power-up from 0 V, 60 us with the supply ramped in 10 us to the deck's operating
+# supply; its end state on the blocks' own nets, as node voltages
+proc seed {name header netlist fixtureText {supply "\{vdd\}"} {params {}}} {
     spit $name.sp [join [list "kragap power-up for the operating point's node sets" \
-        ".include $header" [cells $netlist] $fixtureText \
-        "vsupply supply 0 pwl(0 0 10u \{vdd\})" \
+        ".include $header" [cells $netlist] $fixtureText {*}$params \
+        "vsupply supply 0 pwl(0 0 10u $supply)" \
         ".options method=gear reltol=1e-4 interp" \
         ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write $name.raw" \
         ".endc" ".end"] \n]\n
@@ -176,7 +188,7 @@ if {[catch {
     set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]
 
     set deck [benchDeck $bench $header $netlist $fixtureText seed_nodeset.spice]
-    set seeded [seed seed $header $netlist $fixtureText]
+    set seeded [seed seed $header $netlist $fixtureText {*}[deckSupply $deck]]
     set nodesets [nodesetLines $seeded]
 
     # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
