@@ -36,7 +36,7 @@ proc temperature {} {
     set temperatures [column $rows 0]
     checkSpan $temperatures -40 125
     checkConducting [column $rows 3]
-    checkAlone $rows [table temp_alone.dat 4 2]
+    checkAlone $rows [table temp_alone.dat 4 1]
     puts [format "vref_tc_ppm = %.4f" [boxTc $temperatures [column $rows 1]]]
     puts [format "vtemp_nonlin_pct = %.5f" [lineDeviation $temperatures [column $rows 2]]]
 }

@@ -167,7 +167,8 @@ proc runAttempts {deck name} {
 }
 
 # temperatures at which a sweep's points are solved again alone, each from its own
-# power-up at that temperature, for post.tcl to compare with the sweep
+# power-up at that temperature, for post.tcl to compare with the sweep; the one at
+# the corner's own temperature is left out
 set alone {temp {-40 125} temp_points {-40 125}}
 
 set bench [lindex $argv 0]
@@ -209,6 +210,11 @@ if {[catch {
     if {[dict exists $alone $bench]} {
         set points {}
         foreach temperature [dict get $alone $bench] {
+            # the sweep's first point is already the operating point at the corner's
+            # own temperature, from the seed's node sets
+            if {$temperature == [environment SIGNOFF_TEMP]} {
+                continue
+            }
             set headerText [slurp $header]
             if {[regsub -all -line {^\.temp\s+\S+\s*$} $headerText ".temp $temperature" headerText] != 1} {
                 error "$header holds no single .temp line"
