@@ -296,30 +296,42 @@ C {lab_pin.sym} 1800 -350 1 1 {name=p67 sig_type=std_logic lab=NZ}
 N 1800 -270 1800 -250 {lab=OUT}
 C {lab_pin.sym} 1800 -250 3 1 {name=p68 sig_type=std_logic lab=OUT}
 T {miller cap, 1.35 pF} 1830 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=CD1
+model=cap_cmim
+w=5.8u
+l=5.8u
+m=1
+spiceprefix=X}
+N 1800 -130 1800 -150 {lab=D1}
+C {lab_pin.sym} 1800 -150 1 1 {name=p69 sig_type=std_logic lab=D1}
+N 1800 -70 1800 -50 {lab=VSS}
+C {lab_pin.sym} 1800 -50 3 1 {name=p70 sig_type=std_logic lab=VSS}
+T {matches x to vss (rz body, wire, m6 drain): on a supply edge m8 then} 1830 -140 0 0 0.2 0.2 {}
+T {supplies what x draws, and the pair needs no error to do it} 1830 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -500 0 0 {name=CP1
 model=cparasitic
 C=20f
 spiceprefix=X}
 N 2200 -530 2200 -550 {lab=X}
-C {lab_pin.sym} 2200 -550 1 1 {name=p69 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2200 -550 1 1 {name=p71 sig_type=std_logic lab=X}
 N 2200 -470 2200 -450 {lab=VSS}
-C {lab_pin.sym} 2200 -450 3 1 {name=p70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 -450 3 1 {name=p72 sig_type=std_logic lab=VSS}
 T {first-stage output, 60 um of wire} 2230 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -300 0 0 {name=CP2
 model=cparasitic
 C=10f
 spiceprefix=X}
 N 2200 -330 2200 -350 {lab=NZ}
-C {lab_pin.sym} 2200 -350 1 1 {name=p71 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 2200 -350 1 1 {name=p73 sig_type=std_logic lab=NZ}
 N 2200 -270 2200 -250 {lab=VSS}
-C {lab_pin.sym} 2200 -250 3 1 {name=p72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 -250 3 1 {name=p74 sig_type=std_logic lab=VSS}
 T {miller node, 30 um of wire} 2230 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -100 0 0 {name=CP3
 model=cparasitic
 C=40f
 spiceprefix=X}
 N 2200 -130 2200 -150 {lab=OUT}
-C {lab_pin.sym} 2200 -150 1 1 {name=p73 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2200 -150 1 1 {name=p75 sig_type=std_logic lab=OUT}
 N 2200 -70 2200 -50 {lab=VSS}
-C {lab_pin.sym} 2200 -50 3 1 {name=p74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 -50 3 1 {name=p76 sig_type=std_logic lab=VSS}
 T {out, wire to the five core source gates} 2230 -140 0 0 0.2 0.2 {}
