@@ -513,3 +513,97 @@ signoff/kragap.toml temp --samples 0`` at each corner, commit 06516df). A
 moves with the corners' rhigh-to-rppd sheet ratio (0.83 at fast_hot, 1.14 at
 slow_cold), so a longer unit helps fast_hot and hurts slow_cold, and 7.5u
 balances the two; a parabola follows the leakage's upturn only so far.
+
+Supply step switched the core off
+---------------------------------
+*Seen:* ``signoff sim signoff/kragap.toml supply_step --corner slow_cold`` on
+the design of ae2e638 (the supply from 2.7 to 3.6 V and back with 1 us edges,
+from the operating point at 2.7 V): VREF rose 195 mV on the rising edge and
+collapsed to about 0.11 V for 5 us after the falling edge, a peak deviation of
+961.89 mV and a recovery of 6.71 us. The same run on the design with the open
+dummy emitters gave the same figures.
+
+*Cause:* PG, the gate of every core source, is the output of an NMOS Miller
+stage, and above the core loop's bandwidth it holds its voltage against VSS.
+A falling VDD therefore takes the sources' gate-source voltage with it and
+switches the core off; a rising one turns it hard on.
+
+*Fix:* not landed. The error amplifier referenced to VDD in the next note
+brings the step to 3.4 to 5.8 mV, but is not yet fit to land. The rows
+supply_step_peak, psrr_100k_budget and both start-up overshoot rows stand in
+signoff/pending.
+
+Error amplifier referenced to VDD, not landed
+---------------------------------------------
+*Design tried* (commits 62aa551 and a75f5a2, taken back out by 70f77be): the
+PMOS pair, its well on its own tail, folds into NMOS cascodes over a PMOS
+mirror, whose output X drives a PMOS common-source stage onto PG. The Miller
+capacitor runs from PG to X through the nulling resistor, so PG follows VDD
+above the loop's bandwidth. The pull-down of PG follows the fold current
+(M10 to M12), a PMOS on PB limits the output stage (MLIM), and a MIM
+capacitor on the mirror node matches X's capacitance to VSS. Open-loop gain
+121 dB, gain-bandwidth 4.0 MHz at tt.
+
+*Figures* with the present followers (``signoff sim signoff/kragap.toml
+BENCH --samples 0`` at tt, slow_cold and fast_hot on a merge of a75f5a2):
+supply-step peak 4.2, 5.8 and 3.4 mV with 1.4 us of recovery; PSRR at
+100 kHz 57.3, 54.0 and 54.4 dB and at 1 kHz 71.6, 82.0 and 58.5 dB; core
+loop margin 79.1, 84.0 and 72.6 degrees; overshoot 0% on the 10 us ramp and
+16.8%, 36.6% and 0.02% on the 1 ms ramp; line regulation 0.20, 0.17 and
+0.12 mV/V; supply current 226.3 uA at tt; box TC 12.6 and 12.9 ppm/C at tt
+and slow_cold.
+
+*Why it was not landed:* at fast_hot its operating point is reached only by
+source stepping or by ngspice's transient fallback, from any tolerance, and
+the temperature sweep from 125 C ends at -40 C 0.21 mV away in VTEMP from
+the same point solved alone from its own power-up (0.381965 against
+0.381754 V); at reltol=1e-6 the sweep started from another state altogether
+(VREF 1.15 V at -40 C). The sweep's post refuses such a run, so vref_tc and
+vtemp_linearity would have no figure at fast_hot. The cause was not found in
+the time: taking out MLIM, the dummy npn units or the dummy PMOS halves did
+not let Newton's method converge at 125 C, and the present design also needs
+dynamic gmin stepping there.
+
+*Failures met on the way,* each fixed in a75f5a2:
+
+- Core loop at 3.4 degrees at tt: a 400 um² PMOS mirror put a pole near
+  0.65 MHz and a 15.6 kOhm nulling resistor its zero at 15 MHz. An 8u by 8u
+  mirror and 62 kOhm give 78, 84 and 71 degrees.
+- Relaxation at power-up, VREF swinging from 0.24 to 1.6 V every 25 us at
+  tt: a pull-down of PG biased from NB formed a positive loop with the core
+  current and starved at low current, while the PMOS output was not
+  limited. The pull-down now follows the fold current.
+- The zero-current state was a DC solution (VA 0.18 mV at tt): with no bias,
+  X is undefined and the PMOS output holds PG up against the kick. MLIM on
+  PB limits it.
+- The pair left saturation at fast_hot with its well on its tail (pair VDS
+  0.12 V against VDSS 0.16 V, offset -1.8 mV): the cascode-bias diode is
+  1u by 15u instead of 1u by 30u, which leaves the pair at least 0.26 V.
+- A supply edge drew an input error, because X's capacitance to VSS draws
+  C·dV/dt: the MIM capacitor on the mirror node cancels it (12.8 to 4.6 mV
+  with the followers' wells on their tails).
+
+*Start-up overshoot,* three attempts in power-up decks, VREF overshoot at
+tt, slow_cold and fast_hot: a KICK-gated device pulling the mirror node low,
+0.7, 13.7 and 3.1% (dropped: the 2.7 V operating point from 3.3 V node sets
+then failed); an inverted kick holding X at VDD, 30, 32 and 22%; a higher
+sense threshold in the start-up (MSENSE 3u by 4u) with the limiter, 3.0,
+24.4 and 6.9% (dropped: the operating point at fast_hot and 2.7 V fell
+back). On the 1 ms ramp the peak falls where VDD is near 1.4 V and the
+amplifier has no headroom; at slow_cold most of it is the VREF follower's
+own start-up (VREFI peaked 3.6% over, VREF 26.7%).
+
+Supply-step deck seeded at the wrong supply
+-------------------------------------------
+*Seen:* the supply-step bench at tt (3.3 V) failed to find its operating
+point, at 2.7 V, and its run stopped; at fast_hot (3.6 V) it needed source
+stepping.
+
+*Cause:* meas/seeded.tcl powered the seed up to the corner's supply, and the
+deck solves at 2.7 V, its own starting supply, so the node sets were 0.6 V
+off on every node that follows VDD.
+
+*Fix:* the seed ramps to the deck's own operating supply, the DC value of its
+vsupply, with the deck's own parameters. ``signoff sim signoff/kragap.toml
+supply_step --corner tt`` then gives 912.39 mV and 5.99 us on the present
+design.
