@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work for ordinary operation at typical,
 limits and mode changes, and the budgets, and later for its verification.
 Rows 13 to 19 come from a review of the first landed design, read as a
-designer would and run at the crossings. Each row gives the failing case, its
+designer would and run at the crossings. Rows 20 to 28 come from a review of
+the design as a chip team would use it (a real rail, a stated load, a
+converter's reference pin, CI time) and from the review of the plan's next
+steps (V1, V3 and V5). Each row gives the failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -185,7 +188,8 @@ severity, the fix and the test or run that covers it.
        and 3 to 5 samples over 60 ppm/C.
      - misses the main figure in some dies
      - 24, 192 and 24 npn units (four times as many), R2 re-centred at 152
-       units, R3 at 169 units with a 1u by 5u rhigh unit.
+       units, R3 at 169 units with a 1u by 5u rhigh unit (161 units and
+       1u by 7.5u since the followers were redesigned, doc/failures.rst).
      - row ``vref_tc_mismatch`` (slow_cold, 50 seeds, mean + 3 sigma) and
        ``vref_sigma``
    * - 18
@@ -204,3 +208,77 @@ severity, the fix and the test or run that covers it.
        ``R2[151:0]`` and the like), each size with its reason; the
        generators are gone.
      - ``tests/netlist.test`` (unit counts, ports, kit devices only)
+   * - 20
+     - A supply step inside the operating range (3.6 to 2.7 V in 2 us, ss,
+       worst-case passives, -40 C) took VREF from 1.0454 V to 0.217 V and
+       then to 1.342 V; 3.6 to 2.7 V in 0.5 us at tt took it to 64 mV. The
+       project's own bench (2.7 to 3.6 V and back, 1 us edges) gives
+       961.89 mV at slow_cold on ae2e638.
+     - unusable on a chip's rail
+     - An error amplifier whose output stage and Miller capacitor are
+       referenced to VDD, so PG follows VDD; tried and not landed
+       (doc/failures.rst). The rows stand in signoff/pending.
+     - ``supply_step_peak`` and ``supply_step_recovery`` at every corner
+   * - 21
+     - PSRR at 100 kHz is 15 to 18 dB: 100 mV of ripple there leaves about
+       17 mV on VREF, four LSBs of the 8-bit converter.
+     - misses the stretch row and the project's 40 dB
+     - As row 20.
+     - ``psrr_100k_budget`` at every corner, the stretch row ``psrr_100k``
+   * - 22
+     - VREF overshot to 1.2 to 1.4 V during the start-up ramps.
+     - a converter sampling during start-up reads 30% high
+     - Rows of 5% at most on both ramps; unmet, in signoff/pending.
+     - ``startup_overshoot_10us`` and ``startup_overshoot_1ms``
+   * - 23
+     - Follower margins near the bench's 5 pF only: the VREF follower had
+       44.6 degrees at 50 pF and 31 to 33 at 100 pF, the VTEMP follower 21
+       to 23 at 100 pF; with a reservoir the VREF follower rang (damping
+       0.25 at 100 pF, 0.03 at 10 nF).
+     - unusable with a decoupled reference pin
+     - Class-AB VREF follower with the Miller capacitor on the NMOS side; a
+       static RESERVOIR pin puts a lag resistor in series with it for 10
+       to 100 nF; larger compensation on the VTEMP follower.
+     - ``vref_follower_margin``, ``vtemp_follower_margin`` and
+       ``vref_reservoir_margin`` at every corner (follower bench)
+   * - 24
+     - The capacitor DAC of a 12-bit SAR converter draws 13 to 15 pC a
+       conversion from VREF in milliampere peaks; with 5 pF on VREF its
+       codes were off by up to 31 LSB.
+     - a converter cannot use VREF directly
+     - A reservoir of 10 to 100 nF with RESERVOIR high, as row 23; stated
+       in the datasheet.
+     - ``vref_reservoir_margin``
+   * - 25
+     - At slow_cold the VREF follower sourced only 24 uA beyond its 52 uA
+       load before its error reached 1 mV, the VTEMP follower 10 uA.
+     - little drive margin
+     - The class-AB output sources 75 uA beyond the load there (a deck by
+       hand of the follower bench); 20 kOhm stays the smallest load (V3).
+     - follower bench; ``loop`` and ``op`` at every corner
+   * - 26
+     - V1: the pairs' wells on VDD couple VDD into VA, VB and VREFI.
+     - 14 to 20 mV at VREF on a 0.9 V/us edge
+     - The VREF follower's pair well is on its tail (it keeps 0.42 V of VDS
+       against 0.18 V at fast_hot); the VTEMP follower's stays on VDD,
+       because at VTEMP's lowest input its pair would need a short, wide
+       mirror with 1.9 mV of offset sigma. The error amplifier's pair moves
+       to its tail with the amplifier of row 20.
+     - ``supply_step``, ``psrr`` and the follower bench at every corner
+   * - 27
+     - V3: 10 kOhm at slow_cold needs more than a class-A pull-up can give
+       inside the current budget.
+     - costs 73 uA at tt
+     - 20 kOhm stays the smallest load; the VREF follower gets its margin
+       from its class-AB output.
+     - ``supply_current_budget`` (250 uA at tt), follower bench
+   * - 28
+     - V5 and the CI time: a clean-clone CI run took 31 minutes and 181
+       CPU-minutes; one operating point of the whole reference took a median
+       of 1.2 minutes.
+     - no room for new rows
+     - The 66 dummy npn units' emitters are open and node sets cover only
+       the blocks' own nets, so every operating point converges by Newton's
+       method (doc/failures.rst); the loop deck takes the node sets from its
+       first attempt.
+     - README's table of bench times from the clean-clone CI run
