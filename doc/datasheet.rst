@@ -3,8 +3,9 @@ kragap datasheet
 
 kragap is a buffered bandgap voltage reference with a PTAT temperature output
 for IHP SG13G2. VREF sits near 1.042 V and VTEMP rises by 1.66 mV/C through
-0.503 V at 27 C. Both outputs drive 20 kOhm in parallel with 5 pF from a 2.7
-to 3.6 V supply over -40 to 125 C. The reference serves an 8-bit converter
+0.500 V at 27 C. Each output drives 20 kOhm or more with up to 50 pF, and
+VREF also a reservoir of 10 to 100 nF (pin RESERVOIR high), from a 2.7 to
+3.6 V supply over -40 to 125 C. The reference serves an 8-bit converter
 that reads VTEMP against VREF. The part is untrimmed.
 
 Three equal PMOS sources feed npn13G2 diodes of 24, 192 and 24 units. An error
@@ -54,7 +55,11 @@ Pins
      - buffered bandgap voltage, near 1.042 V
    * - VTEMP
      - output
-     - buffered PTAT voltage, 0.503 V at 27 C, 1.66 mV/C
+     - buffered PTAT voltage, 0.500 V at 27 C, 1.66 mV/C
+   * - RESERVOIR
+     - input, static
+     - low (VSS) for 0 to 50 pF on VREF, high (VDD) for a reservoir of 10 to
+       100 nF on VREF; tied, never left open
 
 Operating conditions
 --------------------
@@ -74,10 +79,32 @@ Operating conditions
      - -40
      - 125
      - C
-   * - load on each output
-     - 20 kOhm in parallel with 5 pF
+   * - resistive load on each output
+     - 20
      -
-     -
+     - kOhm
+   * - capacitance on VREF, RESERVOIR low
+     - 0
+     - 50
+     - pF
+   * - reservoir capacitance on VREF, RESERVOIR high
+     - 10
+     - 100
+     - nF
+   * - capacitance on VTEMP
+     - 0
+     - 50
+     - pF
+
+The load range is held by the follower bench (``benches/blocks/buf_follower.sp``,
+rows ``vref_follower_margin``, ``vtemp_follower_margin`` and
+``vref_reservoir_margin``): 45 degrees of phase margin or more at every
+corner at both ends of each range. With RESERVOIR high and no reservoir the
+VREF follower oscillates (-75 degrees at tt with no capacitor, -37 at 50 pF,
+14 to 22 at 1 nF, in a deck by hand of that bench), so the pin may be tied
+high only where 10 nF or more sits on VREF. With RESERVOIR low it keeps 48
+degrees at 100 pF and 16 at 1 nF at tt, outside the stated range. The
+specification's rows are judged with 5 pF and RESERVOIR low.
 
 Runs
 ----
@@ -98,10 +125,10 @@ of crossings/crossings.toml.
      - made
    * - CI
      - ``signoff run signoff/kragap.toml``
-     - clean clone at commit 0eebe8f, 2026-12-25 15:09 UTC, 45 min for all three configurations; again at e5a594f, 2026-12-25 22:30 UTC, 66 min, at 489d624, 2026-12-26 02:08 UTC, 68 min, and at d196ce9, 2026-12-26 03:34 UTC, 61 min, with the same figures
+     - clean clone at commit 70f77be, 2026-12-26 11:58 UTC; the spec run of f331ba9 (10:34 UTC) gave the same figures
    * - crossings
      - ``make crossings``
-     - at commit 6be9b06, 2026-12-26 00:58 UTC, 66 min (README, Crossings)
+     - at commit 6be9b06, 2026-12-26 00:58 UTC, 66 min (README, Crossings), on the earlier followers and R3
    * - mismatch-300
      - ``make mismatch-300``
      - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min
@@ -116,7 +143,9 @@ Electrical characteristics
 --------------------------
 
 Typical figures are at tt. Minimum and maximum are over tt, slow_cold and
-fast_hot, then over the crossings where a crossing goes further.
+fast_hot in the CI run. The crossings of README were made on the earlier
+followers and R3 and are not folded in. The noise figures come from the
+noise run, also on the earlier followers.
 
 .. list-table::
    :header-rows: 1
@@ -130,67 +159,60 @@ fast_hot, then over the crossings where a crossing goes further.
      - run, view
    * - VREF
      - 
-     - 1.0335
-     - 1.0420
-     - 1.0526
+     - 1.0363
+     - 1.0423
+     - 1.0455
      - V
-     - CI, schematic with the core extracted; crossings (min at crossing hbt_best_res_worst_low, max at crossing hbt_worst_res_best_high)
+     - CI, schematic with the core extracted
    * - VREF box TC
      - -40 to 125 C
      - 
-     - 9.6
-     - 33.1
+     - 7.6
+     - 17.2
      - ppm/C
-     - CI, schematic with the core extracted; crossings (max at crossing hbt_best_res_worst_low)
+     - CI, schematic with the core extracted
    * - line regulation
      - 2.7 to 3.6 V
      - 
-     - 0.056
-     - 0.122
+     - 0.078
+     - 0.111
      - mV/V
      - CI, schematic with the core extracted
    * - PSRR at 1 kHz
      - 
-     - 55.0
-     - 56.6
+     - 55.6
+     - 57.2
      - 
      - dB
-     - CI, schematic with the core extracted; crossings (min at crossing ss_cold_high_supply)
-   * - PSRR at 100 kHz (stretch, unmet)
-     - limit 30 dB
-     - 14.9
-     - 16.6
+     - CI, schematic with the core extracted
+   * - PSRR at 100 kHz (unmet)
+     - stretch limit 30 dB, project budget 40 dB
+     - 16.3
+     - 17.7
      - 
      - dB
-     - CI, schematic with the core extracted; crossings (min at crossing ss_cold_high_supply)
+     - CI, schematic with the core extracted
    * - VTEMP
      - 27 C
-     - 0.4965
-     - 0.5028
-     - 0.5081
+     - 0.4902
+     - 0.4996
+     - 0.5075
      - V
-     - CI, schematic with the core extracted
-   * - VTEMP slope
-     - -40 to 125 C
-     - 1.655
-     - 1.665
-     - 1.674
-     - mV/C
      - CI, schematic with the core extracted
    * - VTEMP deviation from its line
      - -40 to 125 C, of span
      - 
-     - 0.063
-     - 0.140
+     - 0.118
+     - 0.188
      - %
-     - CI, schematic with the core extracted; crossings (max at crossing ss_best_passives_cold)
+     - CI, schematic with the core extracted
    * - settling, 10 us supply ramp
      - to 1% of VREF
      - 
-     - 2.48
-     - 3.19
+     - 2.93
+     - 3.43
      - us
-     - CI, schematic with the core extracted; crossings (max at crossing hbt_best_res_worst_high)
+     - CI, schematic with the core extracted
    * - settling, 1 ms supply ramp
      - to 1% of VREF
      - 
@@ -198,38 +220,87 @@ fast_hot, then over the crossings where a crossing goes further.
      - 0.00
      - us
      - CI, schematic with the core extracted
+   * - VREF overshoot, 10 us supply ramp (unmet)
+     - above the operating point, budget 5%
+     - 
+     - 6.18
+     - 6.70
+     - %
+     - CI, schematic with the core extracted
+   * - VREF overshoot, 1 ms supply ramp (unmet)
+     - above the operating point, budget 5%
+     - 
+     - 25.94
+     - 36.48
+     - %
+     - CI, schematic with the core extracted
    * - recovery after a brown-out to 0 V
      - to 1% of VREF
      - 
-     - 2.69
-     - 3.53
+     - 3.56
+     - 4.45
      - us
-     - CI, schematic with the core extracted; crossings (max at crossing ss_best_passives_cold)
+     - CI, schematic with the core extracted; max includes tt at -40 C
+   * - VREF through a supply step (unmet)
+     - 2.7 to 3.6 V and back, 1 us edges; budget 10 mV
+     - 
+     - 912
+     - 941
+     - mV
+     - CI, schematic with the core extracted
+   * - recovery from a supply step
+     - to 1 mV of the operating point
+     - 
+     - 5.99
+     - 8.43
+     - us
+     - CI, schematic with the core extracted
    * - core loop phase margin
      - 
-     - 50.1
-     - 56.9
-     - 61.7
+     - 47.7
+     - 54.1
+     - 58.6
      - deg
-     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+     - CI, schematic with the core extracted
    * - VREF follower phase margin
-     - 
-     - 75.1
-     - 82.7
-     - 87.7
+     - 20 kOhm and 5 pF, whole reference
+     - 80.2
+     - 80.7
+     - 80.7
      - deg
-     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+     - CI, schematic with the core extracted
    * - VTEMP follower phase margin
-     - 
-     - 63.2
-     - 67.2
-     - 69.0
+     - 20 kOhm and 5 pF, whole reference
+     - 100.6
+     - 105.0
+     - 105.1
      - deg
-     - CI, schematic with the core extracted; crossings (min at crossing ss_best_passives_cold, max at crossing ff_worst_passives_hot)
+     - CI, schematic with the core extracted
+   * - VREF follower phase margin
+     - 20 kOhm, 0 to 50 pF, RESERVOIR low
+     - 59.2
+     - 61.1
+     - 
+     - deg
+     - CI, follower bench (typ at 50 pF)
+   * - VREF follower phase margin
+     - 20 kOhm, 10 to 100 nF, RESERVOIR high
+     - 58.9
+     - 68.3
+     - 
+     - deg
+     - CI, follower bench (typ at 10 nF)
+   * - VTEMP follower phase margin
+     - 20 kOhm, 0 to 50 pF
+     - 56.7
+     - 62.8
+     - 
+     - deg
+     - CI, follower bench (typ at 50 pF)
    * - supply current
      - tt, 3.3 V, 27 C, loads included
      - 
-     - 238
+     - 224
      - 
      - uA
      - CI, schematic with the core extracted
@@ -270,33 +341,37 @@ seeds 1 to 7 it read up to 1.1 ppm/C below the box of the whole sweep.
      - 50 samples, whole sweep (run CI)
      - 300 samples, three temperatures (run mismatch-300)
    * - VREF sigma at -40, 27 and 125 C (mV)
-     - 5.42, 6.44, 8.02
+     - 4.77, 5.53, 6.72
      - 4.88, 5.83, 7.31
    * - VREF mean at 27 C (mV)
-     - 1047.4
+     - 1048.1
      - 1048.2
    * - VTEMP sigma at -40, 27 and 125 C (mV)
-     - 6.11, 7.09, 8.59
+     - 6.09, 6.80, 7.84
      - 5.73, 6.71, 8.19
    * - VTEMP range at 27 C (mV)
-     - 494.3 to 530.1
+     - 490.5 to 523.9
      - 492.2 to 533.3
    * - box TC mean and sigma (ppm/C)
-     - 18.88, 12.31
+     - 19.63, 10.42
      - 19.42, 12.29
    * - box TC mean + 3 sigma (ppm/C)
-     - 55.80
+     - 50.89
      - 56.27
-   * - samples above 60 ppm/C
-     - 1 (62.5)
-     - 5 (largest 67.1)
+   * - samples above 60 ppm/C, with the 95% upper bound of their fraction
+     - 0 of 50 (0%, at most 5.82%); largest 42.15
+     - 5 of 300 (1.67%, at most 3.47%); largest 67.1
    * - failed samples
      - 0
      - 0
 
-The specification judges the mean + 3 sigma of the box TC against 60 ppm/C,
-and both sets meet it. The single samples above 60 ppm/C wait for the
-single-point trim of R2, which is not part of this IP.
+The 50 samples are those of the clean-clone CI run of 70f77be; the 300 were
+run at 0eebe8f, on the earlier followers and R3, and not again since. The
+project's own row vref_tc_mismatch judges the mean + 3 sigma of the box TC
+against the specification's 60 ppm/C, and both sets meet it. Because the
+distribution is skewed, the fraction of dice above 60 ppm/C is given with
+its one-sided 95% upper bound (Clopper and Pearson); the dice above it wait
+for the single-point trim of R2, which is not part of this IP.
 
 Noise
 -----
@@ -422,32 +497,35 @@ corner, never to VREF(T) of the whole reference. Icarus runs it.
 
 The model's VREF falls below the transistors' at both ends of the range, by
 0.24 mV at -40 C and 0.80 mV at 125 C, and within 0.1 mV between -10 and
-80 C. The cause of the hot end's share was not isolated. ``tests/faults/r2_count_slip.patch`` gives R2
-the unit count of R3 in the schematic and the layout alike; LVS still
-matches, the core-port run fits R2 at 93.27 kOhm, and the model's box TC
-reads 143.8 ppm/C, which fails its row (signoff's faults check).
+80 C. The cause of the hot end's share was not isolated. The fitted values
+above are those of run model at 0eebe8f; the model bench of the CI run of
+70f77be, on the present followers and R3, meets its rows at 0.85 mV (VREF)
+and 1.03 mV (VTEMP), with the model's VREF at 1.04228 V and its box TC at
+12.35 ppm/C. ``tests/faults/r2_count_slip.patch`` gives R2 the unit count of
+R3 (161 units) in the schematic and the layout alike; LVS still matches, and
+the model's box TC reads 76.4 ppm/C (``signoff sim signoff/kragap.toml model
+--corner tt`` on a copy with the patch applied, at 70f77be), which fails its
+row (signoff's faults check).
 
 Typical curves
 --------------
 
-The curves below were drawn by ``make plots`` (doc/plots.py) at commit
-43e592b, which changes nothing of the design from 0eebe8f, from the tables
-that the benches of the CI run wrote
-(``make plots PLOTS_RUN=build/signoff/kragap/spec`` of that run), from
-``build/mismatch_300/samples.csv`` of run mismatch-300 and from
-``build/ratio/ratio.dat`` of run model. Each picture names its sources at
-its foot.
+The curves below were drawn by doc/plots.py from the tables that the benches
+of the clean-clone CI run of 70f77be wrote (``make plots
+PLOTS_RUN=build/signoff/kragap/spec`` of that run), with the 50 mismatch
+samples of the same run (``meas/mismatch_summary.tcl`` into
+``build/mismatch_cold/samples.csv``), except the converter's code and the
+mismatch histograms, which come from ``build/ratio/ratio.dat`` of run model
+and ``build/mismatch_300/samples.csv`` of run mismatch-300, both at 0eebe8f
+on the earlier followers and R3. Each picture names its sources at its foot.
 
 VREF against temperature at the three corners, with the lowest and highest
-VREF of the 300 mismatch samples at -40, 27 and 125 C (run CI, run
-mismatch-300):
+VREF of the 50 mismatch samples at -40, 27 and 125 C (run CI):
 
 .. image:: plots/vref_temp.png
 
 VTEMP against temperature, and its deviation from its best straight line in
-percent of its span (run CI). The spike at 27 C at tt is the sweep's start
-point, solved as a separate operating point: VTEMP there reads 0.17 mV below
-its neighbours, and the tt figure of 0.063% includes it (0.056% without it).
+percent of its span (run CI):
 
 .. image:: plots/vtemp_temp.png
 
@@ -456,8 +534,7 @@ straight line fitted at 3.3 V, at each supply from 2.7 to 3.6 V (run model):
 
 .. image:: plots/ratio_error.png
 
-Supply rejection at VREF (run CI). The dip to about -5 dB near 1 MHz lies
-near the core loop's unity-gain frequency; its cause was not isolated:
+Supply rejection at VREF (run CI):
 
 .. image:: plots/psrr.png
 
@@ -469,9 +546,18 @@ Loop gain and phase of the core loop and of both followers (run CI):
 
 .. image:: plots/loop_vtemp.png
 
+VREF through a supply step from 2.7 to 3.6 V and back with 1 us edges, from
+the operating point at 2.7 V (run CI). The falling edge switches the core's
+sources off for a few microseconds, because PG holds its voltage against VSS;
+the project's budget of 10 mV is unmet (Open items):
+
+.. image:: plots/supply_step.png
+
 VREF at start-up on a 10 us and a 1 ms supply ramp from 0 V (run CI). VREF
-overshoots to 1.2 to 1.4 V while the supply ramps, a shape whose cause was
-not isolated; settling is counted from the supply reaching 2.7 V:
+overshoots while the supply ramps, by up to 6.7% on the 10 us ramp and 36.5%
+on the 1 ms ramp at slow_cold, where below 2 V of supply the sources run open
+while the error amplifier has no headroom; the project's budget of 5% is
+unmet. Settling is counted from the supply reaching 2.7 V:
 
 .. image:: plots/startup.png
 
@@ -490,7 +576,12 @@ The drawn core measures 355.47 by 202.65 um.
 Open items
 ----------
 
-PSRR at 100 kHz, a stretch row of the specification, is unmet at every corner
-(14.96 to 18.13 dB against 30 dB, run CI). PG, the output of a
-Miller-compensated NMOS stage, does not follow VDD at 100 kHz; an error
-amplifier with a VDD-referenced output stage would be needed.
+Every row of the specification is met. The project's rows for a real rail
+are unmet: VREF moves by 256 to 941 mV through a supply step from 2.7 to
+3.6 V and back (budget 10 mV), PSRR at 100 kHz is 16.3 to 19.2 dB (the
+specification's stretch row asks 30 dB, the project 40 dB), and VREF
+overshoots by up to 6.7% on the 10 us ramp and 36.5% on the 1 ms ramp
+(budget 5%), all in run CI. PG, the output of a Miller-compensated NMOS
+stage, holds its voltage against VSS; an error amplifier referenced to VDD
+was designed and reached 3.4 to 5.8 mV and 54 to 57 dB, but was not landed
+(README, Open items).

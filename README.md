@@ -1,9 +1,10 @@
 # kragap
 
 kragap is a buffered bandgap voltage reference with a matched PTAT temperature
-output for IHP SG13G2. It gives VREF near 1.042 V and VTEMP near 0.503 V at
-27 C (1.66 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C, each output
-driving 20 kOhm in parallel with 5 pF. It serves the 8-bit converter of a
+output for IHP SG13G2. It gives VREF near 1.042 V and VTEMP near 0.500 V at
+27 C (1.66 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C. Each output
+drives 20 kOhm or more with up to 50 pF, and VREF also a reservoir of 10 to
+100 nF (pin RESERVOIR high). It serves the 8-bit converter of a
 temperature-sensor chip. All devices are sg13_hv MOS, npn13G2, rppd and rhigh,
 with cap_cmim for compensation.
 
@@ -14,8 +15,10 @@ resistor ratios. R1 is 20 unit segments, so R2/R1 is set in steps of 0.05; it
 sits at the box-optimal point of the typical temperature sweep. One rhigh unit
 in R3 straightens VTEMP. A start-up transistor, limited to tens of
 microamperes, pulls PG down until the core's current appears on NB. Two
-PMOS-input unity-gain followers buffer the outputs; the VTEMP follower's
-pull-up is sized for its own lighter load.
+PMOS-input unity-gain followers buffer the outputs. The VREF follower has a
+class-AB output and a static pin, RESERVOIR, that compensates it for a
+reservoir capacitor of 10 to 100 nF on VREF; the VTEMP follower is class A,
+sized for its lighter load.
 
 ```
  VDD
@@ -31,17 +34,17 @@ pull-up is sized for its own lighter load.
    VB (INP), VA (INM) --> kragap_ota --------> PG
    IPTAT ---------------> kragap_bias -------> NB, PB
    NB ------------------> kragap_startup ----> pulls PG down until NB rises
-   VREFI ---------------> kragap_buf --------> VREF
+   VREFI, RESERVOIR ----> kragap_buf --------> VREF
    VTEMPI --------------> kragap_buf_temp ---> VTEMP
 ```
 
 | cell | view | ports |
 |---|---|---|
-| kragap | SPICE, hand-written (spice/kragap.spice) | VDD VSS VREF VTEMP |
+| kragap | SPICE, hand-written (spice/kragap.spice) | VDD VSS VREF VTEMP RESERVOIR |
 | kragap_core | xschem, and layout/kragap_core.tcl (Magic) | VDD VSS PG VA VB VREFI VTEMPI IPTAT |
 | kragap_ota | xschem | VDD VSS INP INM OUT NB PB |
-| kragap_buf | xschem | VDD VSS INP INM OUT NB PB |
-| kragap_buf_temp | xschem, kragap_buf with an 8-unit pull-up | VDD VSS INP INM OUT NB PB |
+| kragap_buf | xschem, class-AB output | VDD VSS INP INM OUT NB PB RESERVOIR |
+| kragap_buf_temp | xschem, class-A output of 8 bias units | VDD VSS INP INM OUT NB PB |
 | kragap_bias | xschem | VDD VSS IPTAT NB PB |
 | kragap_startup | xschem | VDD VSS PG NB |
 
@@ -51,51 +54,57 @@ The leaf schematics are drawn by hand, unit arrays as vectored instances
 | device | size | units |
 |---|---|---|
 | core sources MP1, MP2, MP3, MP4, MPB | 8u/14u, ng=2, two halves each, plus two dummy halves | 224 um² a source |
-| Q1, Q2, Q3 | npn13G2, Nx=1 | 24, 192, 24, plus 66 dummies |
-| R1, R2, R3 | rppd 2u/4u, about 552 ohm a unit | 20, 152, 169 |
-| R3's rhigh share | rhigh 1u/5u | 1 |
+| Q1, Q2, Q3 | npn13G2, Nx=1 | 24, 192, 24, plus 66 dummies with their emitters open |
+| R1, R2, R3 | rppd 2u/4u, about 552 ohm a unit | 20, 152, 161 |
+| R3's rhigh share | rhigh 1u/7.5u | 1 |
 | start-up kick MKICK | 1u/20u, 12 to 30 uA over the corners | 1 |
-| VREF and VTEMP follower pull-ups | 20 and 8 bias units of 5 uA at 27 C | |
+| VREF follower output | class AB: 40u/1u PMOS mirrored 10:1 from 3 bias units, up to 150 uA at 27 C, about 70 uA at rest | |
+| VTEMP follower pull-up | 8 bias units of 5 uA at 27 C | |
 
 ## Results
 
 Every figure below comes from `signoff run signoff/kragap.toml` in the
-clean-clone CI run of commit 0eebe8f (started 2026-12-25 15:09 UTC), and
-those of e5a594f (started 2026-12-25 22:30 UTC, 66 min), 489d624
-(started 2026-12-26 02:08 UTC, 68 min) and d196ce9 (started 2026-12-26
-03:34 UTC, 61 min) gave the same, with the drawn core extracted (capacitance only) and the other blocks as
-schematics; signoff names that view "schematic" because five of the six
-cells are. The four model rows are the model bench of the same run: the
-real-number model against the transistors at tt. Corners: tt is typical
-at 3.3 V and 27 C; slow_cold is ss with worst-case resistors, capacitors and
-bipolars at 2.7 V and -40 C; fast_hot is ff with best-case ones at 3.6 V and
-125 C.
+clean-clone CI run of commit 70f77be (started 2026-12-26 11:58 UTC), with the
+drawn core extracted (capacitance only) and the other blocks as schematics;
+signoff names that view "schematic" because five of the six cells are. The
+spec run of f331ba9 (started 10:34 UTC) gave the same figures. The model
+rows are the model bench of the same run: the real-number model against the
+transistors at tt. The follower rows come from the follower bench, the
+others from the whole reference. Corners: tt is typical at 3.3 V and 27 C;
+slow_cold is ss with worst-case resistors, capacitors and bipolars at 2.7 V
+and -40 C; fast_hot is ff with best-case ones at 3.6 V and 125 C.
 
 | row | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| VREF at the corner (V) | 1.04203 | 1.04533 | 1.03557 | 0.95 to 1.15 |
-| VREF box TC, -40 to 125 C (ppm/C) | 9.61 | 15.38 | 18.21 | 60 at most |
-| line regulation, 2.7 to 3.6 V (mV/V) | 0.056 | 0.033 | 0.122 | 3 at most |
-| PSRR at 1 kHz (dB) | 56.6 | 55.0 | 58.2 | 45 at least |
-| PSRR at 100 kHz (dB), stretch | 16.6 | 15.0 | 18.1 | 30 at least, unmet |
-| VTEMP at 27 C (V) | 0.50281 | 0.50806 | 0.49649 | 0.45 to 0.55 |
-| VTEMP deviation from its line (% of span) | 0.063 | 0.106 | 0.051 | 0.3 at most |
-| settling, 10 us supply ramp (us) | 2.48 | 0.32 | 3.17 | 50 at most |
+| VREF at the corner (V) | 1.04228 | 1.04549 | 1.03628 | 0.95 to 1.15 |
+| VREF box TC, -40 to 125 C (ppm/C) | 7.61 | 17.18 | 15.43 | 60 at most |
+| line regulation, 2.7 to 3.6 V (mV/V) | 0.078 | 0.056 | 0.111 | 3 at most |
+| PSRR at 1 kHz (dB) | 57.2 | 55.6 | 58.8 | 45 at least |
+| PSRR at 100 kHz (dB) | 17.7 | 16.3 | 19.2 | 30 at least (stretch), 40 the project's; unmet |
+| VTEMP at 27 C (V) | 0.49965 | 0.50751 | 0.49021 | 0.45 to 0.55 |
+| VTEMP deviation from its line (% of span) | 0.118 | 0.187 | 0.188 | 0.3 at most |
+| settling, 10 us supply ramp (us) | 2.93 | 1.32 | 3.43 | 50 at most |
 | settling, 1 ms supply ramp (us) | 0 | 0 | 0 | 50 at most |
-| recovery after a brown-out to 0 V (us) | 2.69 | 2.21 | 2.33 | 50 at most |
-| same at tt and -40 C (us) | 3.52 | | | 50 at most |
-| core loop phase margin (deg) | 56.9 | 60.9 | 51.0 | 45 at least |
-| VREF follower phase margin (deg) | 82.7 | 79.9 | 80.1 | 45 at least |
-| VTEMP follower phase margin (deg) | 67.2 | 67.1 | 64.6 | 45 at least |
-| supply current at 3.3 V and 27 C (uA) | 238.15 | | | 350 at most |
-| model against transistors, VREF (mV) | 0.80 | | | 2 at most |
-| model against transistors, VTEMP (mV) | 0.88 | | | 2, the project's |
-| model's VREF at 27 C (V) | 1.04204 | | | 1.00 to 1.10, the project's |
-| model's box TC (ppm/C) | 14.06 | | | 60, the project's |
+| VREF overshoot, 10 us ramp (%) | 6.18 | 5.72 | 6.70 | 5 at most, the project's; unmet |
+| VREF overshoot, 1 ms ramp (%) | 25.9 | 36.5 | 0.06 | 5 at most, the project's; unmet |
+| recovery after a brown-out to 0 V (us) | 3.56 | 4.45 | 2.53 | 50 at most |
+| same at tt and -40 C (us) | 4.12 | | | 50 at most |
+| VREF through a 2.7 to 3.6 V supply step and back, peak (mV) | 912 | 941 | 256 | 10 at most, the project's; unmet |
+| same, recovery to 1 mV (us) | 5.99 | 8.43 | 3.40 | 20 at most, the project's |
+| core loop phase margin (deg) | 54.1 | 58.6 | 47.7 | 45 at least |
+| VREF follower phase margin, 5 pF (deg) | 80.7 | 80.2 | 80.4 | 45 at least |
+| VTEMP follower phase margin, 5 pF (deg) | 105.0 | 100.6 | 105.1 | 45 at least |
+| VREF follower, no capacitor / 50 pF (deg) | 83.1 / 61.1 | 83.6 / 61.5 | 82.5 / 59.2 | 45 at least, the project's |
+| VREF follower, RESERVOIR high, 10 nF / 100 nF (deg) | 68.3 / 74.5 | 61.4 / 77.9 | 75.3 / 58.9 | 45 at least, the project's |
+| VTEMP follower, no capacitor / 50 pF (deg) | 113.2 / 62.8 | 116.2 / 66.5 | 107.1 / 56.7 | 45 at least, the project's |
+| supply current at 3.3 V and 27 C (uA) | 223.98 | | | 350 at most; 250 the project's |
+| model against transistors, VREF (mV) | 0.85 | | | 2 at most |
+| model against transistors, VTEMP (mV) | 1.03 | | | 2, the project's |
+| model's VREF at 27 C (V) | 1.04228 | | | 1.00 to 1.10, the project's |
+| model's box TC (ppm/C) | 12.35 | | | 60, the project's |
 
-doc/datasheet.rst gives these figures with their minimum and maximum over
-the crossings, the noise, the converter's view from the model and the
-typical curves.
+doc/datasheet.rst gives these figures with the curves of the same run, the
+noise, the converter's view from the model and the mismatch.
 
 A settling time of 0 us means that VREF was already within 1% of its
 operating point when the supply reached 2.7 V. Settling is measured against
@@ -103,30 +112,57 @@ the operating point at the same corner and final supply. A record that
 ends outside 1% of it reads as its own length past t0, at least 62 us, so it
 fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
-state (doc/failures.rst).
+state (doc/failures.rst). The temperature sweep steps 1 C at a time from the
+corner's own temperature at reltol=1e-5, and its far end is solved again
+alone from its own power-up at that temperature; the post refuses a sweep
+that differs from it by more than 0.1 mV in VREF or VTEMP.
+
+### Load range
+
+| output | RESERVOIR | load | phase margin, worst corner |
+|---|---|---|---|
+| VREF | low | 20 kOhm or more, 0 to 50 pF | 59.2 deg (50 pF, fast_hot) |
+| VREF | high | 20 kOhm or more, a reservoir of 10 to 100 nF | 58.9 deg (100 nF, fast_hot) |
+| VTEMP | | 20 kOhm or more, 0 to 50 pF | 56.7 deg (50 pF, fast_hot) |
+
+The margins come from the follower bench (`benches/blocks/buf_follower.sp`),
+which drives each follower as the top level does, biased by kragap_bias, in
+the CI run named above. RESERVOIR high puts a lag
+resistor in series with the VREF follower's Miller capacitor; without a
+reservoir the follower then oscillates, so the pin is tied high only where
+10 nF or more sits on VREF.
 
 ### Mismatch at slow, 2.7 V, over temperature
 
-| figure | 50 samples, whole sweep (CI) | 300 samples, -40, 27 and 125 C (`make mismatch-300`) |
+| figure | 50 samples, whole sweep (CI, 70f77be) | 300 samples, -40, 27 and 125 C (`make mismatch-300`, 0eebe8f) |
 |---|---|---|
-| VREF sigma at -40 C (mV) | 5.42 | 4.88 |
-| VREF sigma at 27 C (mV) | 6.44 | 5.83 |
-| VREF sigma at 125 C (mV) | 8.02 | 7.31 |
-| VTEMP sigma at 27 C (mV) | 7.09 | 6.71 |
-| box TC mean (ppm/C) | 18.88 | 19.42 |
-| box TC sigma (ppm/C) | 12.31 | 12.29 |
-| box TC mean + 3 sigma (ppm/C) | 55.80 | 56.27 |
-| samples above 60 ppm/C | 1 of 50 (62.5) | 5 of 300 (largest 67.1) |
+| VREF sigma at -40 C (mV) | 4.77 | 4.88 |
+| VREF sigma at 27 C (mV) | 5.53 | 5.83 |
+| VREF sigma at 125 C (mV) | 6.72 | 7.31 |
+| VTEMP sigma at 27 C (mV) | 6.80 | 6.71 |
+| box TC mean (ppm/C) | 19.63 | 19.42 |
+| box TC sigma (ppm/C) | 10.42 | 12.29 |
+| box TC mean + 3 sigma (ppm/C) | 50.89 | 56.27 |
+| largest box TC (ppm/C) | 42.15 | 67.1 |
+| samples above 60 ppm/C | 0 of 50 (0%, at most 5.82% with 95% confidence) | 5 of 300 (1.67%, at most 3.47% with 95% confidence) |
 | failed samples | 0 | 0 |
 
 The 50 samples are those of the rows vref_sigma and vref_tc_mismatch in the
-CI run, summarised by meas/mismatch_summary.tcl; the 300 are the run of
+CI run, summarised by meas/mismatch_summary.tcl. The 300 are the run of
 `make mismatch-300` at commit 0eebe8f (started 2026-12-25 15:11 UTC, 41
-min). Both are untrimmed. The specification's row judges mean + 3 sigma
-against 60 ppm/C, which both sets meet; single samples above it wait for
-the single-point trim of R2.
+min), on the earlier followers and R3; it was not run again on the present
+design. Both are untrimmed. The row vref_tc_mismatch is the project's own:
+it judges mean + 3 sigma against the specification's 60 ppm/C. A skewed
+distribution can hide its tail behind mean + 3 sigma, so each summary also
+gives the fraction of samples above 60 ppm/C with its one-sided 95% upper
+bound (Clopper and Pearson). Single dice above it wait for the single-point
+trim of R2.
 
 ### Crossings
+
+The table below was made on the earlier design, before the followers were
+redesigned and R3 retuned (and before the operating points converged by
+Newton's method); `make crossings` was not run again on the present design.
 
 `make crossings` at commit 6be9b06 (started 2026-12-26 00:58 UTC, 66
 min) ran the shortest bench of each block at the 17 crossings of
@@ -173,10 +209,19 @@ of the same sweep, below its 30 dB at every crossing.
 ### Open items
 
 signoff/pending lists every row not met and every part not built, and CI
-prints it. It holds one row. The stretch row psrr_100k is unmet at every
-corner, because PG, the output of a Miller-compensated NMOS stage, does not
-follow VDD at 100 kHz; an error amplifier with a VDD-referenced output stage
-is later work. The single-point trim of R2 and its register are not part
+prints it. Every row of the specification is met. Open are the project's
+rows for a real rail: the supply step (912 to 941 mV against 10 mV), PSRR
+at 100 kHz (16 to 19 dB against 40 dB, and against the specification's
+stretch row of 30 dB) and the start-up overshoot (up to 6.7% on the 10 us
+ramp and 36.5% on the 1 ms ramp against 5%). All of them wait for an error
+amplifier whose output stage and Miller capacitor are referenced to VDD. One
+was designed and brought the step to 3.4 to 5.8 mV and PSRR at 100 kHz to
+54 to 57 dB, but at fast_hot its operating point is reached only by stepping
+or the transient fallback and its temperature sweep disagrees with the
+points solved alone, so it was taken back out (doc/failures.rst, "Error
+amplifier referenced to VDD, not landed"); its planted fault comes with it.
+The crossings and the 300-sample mismatch were not run again on the present
+followers and R3. The single-point trim of R2 and its register are not part
 of this IP yet.
 
 ## Layout of the core
