@@ -33,8 +33,9 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 * and 0.450 V, where its DC solution jumps (PG 0.17 to 0 V, VA 6 mV to 0.34 V, a
 * 5 mV DC sweep of the supply at tt, bipolar bcs, resistor wcs, 3.6 V, 27 C).
 * There source stepping could not take that jump in 50 or 100 iterations and
-* failed; with 200 it took it, and the deck, which starts without node sets,
-* converged with no fallback (doc/failures.rst). 500 took it too, but every
+* failed; with 200 it took it (doc/failures.rst). The deck now reaches its
+* operating points from the seed's node sets by Newton's method, and the limit
+* serves only where that fails. 500 took it too, but every
 * failed step then costs more: the operating point at slow_cold took 27, 43 and
 * 82 s with 50, 200 and 500.
 .options rshunt=1e12 gmin=1e-11 pivrel=0.1 itl2=200

@@ -308,6 +308,46 @@ and the extraction, measures the layout rules, runs `make test` and then
 | signoff/kragap_core.toml | the drawn core: DRC, LVS, its extraction and VREF at every corner, with the planted layout fault |
 | signoff/kragap_crossings.toml | the project's rows at the crossings |
 
+### CI time
+
+The clean-clone CI run of 70f77be (started 2026-12-26 11:58 UTC, 8 cores,
+nothing else running) took 21.8 minutes: signoff/kragap.toml's spec rows
+14.4 minutes and its three planted faults 5.6, the core's configuration 0.7,
+the crossings' 1.0, the build and the tests the rest. The table gives each
+bench's CPU time in that run, from the start and end of each run folder,
+beside the figures of a clean-clone CI run of ae2e638 (30.9 minutes, 181
+CPU-minutes).
+
+| bench | runs | CPU-minutes, ae2e638 | CPU-minutes, 70f77be |
+|---|---|---|---|
+| op | 56 | 85 | 7.6 |
+| temp | 53 | 42 | 66.2 |
+| psrr | 3 | 8.3 | 1.1 |
+| brownout | 4 | 6.9 | 3.9 |
+| startup_slow | 3 | 6.2 | 4.6 |
+| startup_fast | 3 | | 3.1 |
+| loop | 3 | 5.6 | 1.7 |
+| model | 1 | 5.5 | 1.8 |
+| supply_step | 3 | | 3.7 |
+| line | 3 | | 1.3 |
+| idd | 1 | | 0.6 |
+| buf (follower bench) | 12 | | 0.1 |
+| whole spec group | | | 95.8 |
+
+The operating points now converge by Newton's method from the seed's node
+sets (doc/failures.rst, "Operating points reached only by stepping: the
+dummy npn units"), which took the op bench from 85 to 7.6 CPU-minutes and
+the loop deck from 159 to 17 s at tt. The temperature bench grew: its sweep
+runs at reltol=1e-5, and its far end is solved again alone from its own
+power-up, because at 1e-4 the sweep lagged the circuit by 0.2 mV. It is the
+largest share left: each sample at slow_cold spends about 18 s on its seed at
+-40 C, 30 s on the sweep and 25 s on the point at 125 C, where Newton's
+method still fails from the node sets and source stepping finishes. The
+other levers weighed, fewer operating points in the loop and PSRR decks and
+one deck for the samples of both mismatch rows, were left alone: with
+operating points of about a second they would save under a CPU-minute and
+about 7 CPU-minutes.
+
 datasheet/datasheet.toml holds the benches of the datasheet's figures that no
 row of the specification covers, the output noise and the 300-seed mismatch.
 CI does not run it. Each mismatch summary lists every failed seed with its
