@@ -6,5 +6,5 @@
 .nodeset v(xdut.vrefi)=1.04 v(vref)=1.04 v(xdut.vtempi)=0.5 v(vtemp)=0.5
 .nodeset v(xdut.nb)=0.88 v(xdut.iptat)=0.88 v(xdut.pb)={vdd-1.05} v(xdut.xstart.kick)=0
 .nodeset v(xdut.xota.n1)=0.75 v(xdut.xota.nz)=0.75 v(xdut.xota.d1)=0.8 v(xdut.xota.tail)=1.85
-.nodeset v(xdut.xbufref.n1)=0.65 v(xdut.xbufref.nz)=0.65 v(xdut.xbufref.d1)=1.05 v(xdut.xbufref.tail)=2.15
+.nodeset v(xdut.xbufref.n1)=1.17 v(xdut.xbufref.nz)=1.17 v(xdut.xbufref.d1)=1.3 v(xdut.xbufref.tail)=1.75
 .nodeset v(xdut.xbuftemp.n1)=0.75 v(xdut.xbuftemp.nz)=0.75 v(xdut.xbuftemp.d1)=1.05 v(xdut.xbuftemp.tail)=1.65

@@ -23,7 +23,7 @@ N -20 -400 -40 -400 {lab=VSS}
 C {lab_pin.sym} -40 -400 0 0 {name=p3 sig_type=std_logic lab=VSS}
 N 20 -400 40 -400 {lab=VDD}
 C {lab_pin.sym} 40 -400 0 1 {name=p4 sig_type=std_logic lab=VDD}
-T {weak pull-up, under 1 uA} 50 -440 0 0 0.2 0.2 {}
+T {weak pull-up, 0.6 to 1.6 uA} 50 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MSENSE
 l=1u
 w=4u
