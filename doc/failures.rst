@@ -15,6 +15,13 @@ let the pair's drains come within a threshold of its gates at low inputs.
 *Fix:* pair bulk on VDD in both amplifiers. The body effect raises the
 threshold and keeps the pair saturated down to the lowest input.
 
+*Since then:* the redesigned VREF follower has its pair's well on its own
+tail again, so that VDD does not couple into VREFI; at fast_hot with 1.04 V
+in, the pair keeps 0.42 V of VDS against 0.18 V of saturation voltage. The
+VTEMP follower keeps its wells on VDD, because at VTEMP's lowest input a pair
+on its tail would need a short, wide mirror with about 1.9 mV of offset
+sigma.
+
 Tian probe the wrong way round
 ------------------------------
 *Seen:* on a one-pole test loop, the first probe wiring gave the return
