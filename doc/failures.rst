@@ -614,3 +614,25 @@ off on every node that follows VDD.
 vsupply, with the deck's own parameters. ``signoff sim signoff/kragap.toml
 supply_step --corner tt`` then gives 912.39 mV and 5.99 us on the present
 design.
+
+Newton's method fails at 125 C on every npn13G2
+-----------------------------------------------
+*Seen:* at fast_hot, and for the point at 125 C that the temperature bench
+solves alone at slow_cold, the whole reference's operating point needs
+dynamic gmin or source stepping even from node sets taken at that corner and
+temperature; at 27 C and -40 C it converges by Newton's method. The
+open-loop core with PG held fails the same way at 125 C.
+
+*Cause, as far as found:* a single npn13G2 diode (selft=0, Nx=1, 0.2 uA,
+hbt_bcs) fails Newton's method at 125 C and converges at 27, 60 and 90 C.
+With the kit's VBIC model card typed into a deck, it converges at 125 C when
+the substrate node is tied to ground and fails with the kit's 400 ohm
+substrate resistor between them (Rsub in the npn13G2 subcircuit); it also
+converges with that resistor when ibcip, the parasitic collector-substrate
+current, is left out. Neither tolerances (reltol up to 1e-2, abstol 1e-9,
+vntol 1e-4) nor more iterations help. Nothing in the design can change the
+kit's subcircuit, so the steps stay: each such operating point costs 5 to
+20 s instead of under one, most of the temperature bench's time at
+slow_cold.
+
+*Fix:* none in the design. The posts still refuse any transient fallback.
