@@ -128,7 +128,7 @@ of crossings/crossings.toml.
      - clean clone at commit 70f77be, 2026-12-26 11:58 UTC; the spec run of f331ba9 (10:34 UTC) gave the same figures
    * - crossings
      - ``make crossings``
-     - at commit 6be9b06, 2026-12-26 00:58 UTC, 66 min (README, Crossings), on the earlier followers and R3
+     - at commit bcc598f, 2026-12-26 12:20 UTC, 10 min (README, Crossings); the electrical table does not fold it in
    * - mismatch-300
      - ``make mismatch-300``
      - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min
@@ -143,8 +143,8 @@ Electrical characteristics
 --------------------------
 
 Typical figures are at tt. Minimum and maximum are over tt, slow_cold and
-fast_hot in the CI run. The crossings of README were made on the earlier
-followers and R3 and are not folded in. The noise figures come from the
+fast_hot in the CI run; the crossings are in README, and none of them
+misses a row. The noise figures come from the
 noise run, also on the earlier followers.
 
 .. list-table::

@@ -160,51 +160,40 @@ trim of R2.
 
 ### Crossings
 
-The table below was made on the earlier design, before the followers were
-redesigned and R3 retuned (and before the operating points converged by
-Newton's method); `make crossings` was not run again on the present design.
-
-`make crossings` at commit 6be9b06 (started 2026-12-26 00:58 UTC, 66
-min) ran the shortest bench of each block at the 17 crossings of
-crossings/crossings.toml, with the core extracted, and wrote
-build/crossings/crossings.md, which is the table below. A figure outside
-its row's limit would read "miss" and one within 10% of it "near": none
-does. Every bench reached its operating point on its first attempt at
-every crossing: no run log of the sweep shows a transient operating point
-or a retry. The loop deck at hbt_best_res_worst_high converged only after
-its source steps were allowed 500 Newton iterations (doc/failures.rst,
-"Loop deck's source stepping stalled at the start-up"); the run before it,
-at fa7ca02, had no margin there. The deck now allows 200, which is faster;
-`signoff sim crossings/crossings.toml loop` at all 17 crossings (2026-12-26
-03:20 UTC) then gave every margin within 0.02 deg of the table's, each on
-its first attempt.
+`make crossings` at commit bcc598f (started 2026-12-26 12:20 UTC, 10 min; its
+circuits and benches equal those of 70f77be) ran the shortest bench of each block at the
+17 crossings of crossings/crossings.toml, with the core extracted, and wrote
+build/crossings/crossings.md, which is the table below. A figure outside its
+row's limit would read "miss" and one within 10% of it "near". None misses.
+The core loop's margin comes within 10% of its 45 degrees at three
+crossings, 47.0 degrees at worst (ss_best_passives_cold): it fell by about
+3 degrees when the VREF follower's 80u by 2u pull-up gate left PB, which
+loaded PB's pole. No run log of the sweep shows a transient operating point.
 
 | corner | vref | vref_tc | vtemp_linearity | psrr_1k | core_loop_margin | vref_buffer_margin | vtemp_buffer_margin | settle_ramp_10us | brownout_recovery |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_typical | 1.042 | 9.116 | 0.09845 | 56.71 | 56.71 | 82.4 | 66.81 | 2.473 | 2.853 |
-| fs_typical | 1.042 | 9.822 | 0.05452 | 56.52 | 57.2 | 83.04 | 67.59 | 2.479 | 2.54 |
-| sf_slow_cold | 1.045 | 15.36 | 0.07697 | 55.33 | 59.46 | 79.85 | 67.03 | 0.6016 | 3.486 |
-| fs_slow_cold | 1.045 | 15.29 | 0.06109 | 55.13 | 59.89 | 80.44 | 67.74 | 0.3098 | 2.504 |
-| sf_fast_hot | 1.036 | 17.82 | 0.1069 | 58.06 | 52.03 | 79.84 | 64.01 | 3.166 | 2.308 |
-| fs_fast_hot | 1.036 | 17.94 | 0.03759 | 57.88 | 52.56 | 80.49 | 64.98 | 3.187 | 2.212 |
-| fs_cold | 1.041 | 9.49 | 0.03357 | 56.51 | 54.89 | 78.37 | 66.33 | 2.516 | 3.323 |
-| ss_best_passives_cold | 1.038 | 17.77 | 0.1404 | 57.93 | 50.08 | 75.12 | 63.21 | 0.6577 | 3.531 |
-| ff_worst_passives_hot | 1.048 | 15.48 | 0.09057 | 55.24 | 61.69 | 87.68 | 69.01 | 3.153 | 1.538 |
-| ff_hot_low_supply | 1.035 | 18.57 | 0.05526 | 58.01 | 50.9 | 80.66 | 64.88 | 0.6385 | 2.022 |
-| ss_cold_high_supply | 1.045 | 15.8 | 0.1127 | 54.99 | 61.15 | 79.98 | 67.57 | 3.176 | 2.595 |
-| tt_cold_low_supply | 1.041 | 9.88 | 0.08129 | 56.63 | 54.54 | 78.08 | 65.77 | 0.6616 | 3.521 |
-| tt_hot_low_supply | 1.04 | 9.545 | 0.05295 | 56.31 | 57.77 | 84.61 | 67.17 | 0.6369 | 1.518 |
-| hbt_worst_res_best_low | 1.053 | 31.1 | 0.06638 | 57.12 | 56.41 | 82.21 | 67.76 | 0.5904 | 1.915 |
-| hbt_best_res_worst_low | 1.033 | 33.06 | 0.0466 | 56.08 | 57.25 | 83.5 | 66.03 | 0.6375 | 2.416 |
-| hbt_worst_res_best_high | 1.053 | 31.08 | 0.08269 | 57.14 | 56.58 | 81.86 | 67.76 | 3.151 | 2.567 |
-| hbt_best_res_worst_high | 1.034 | 32.69 | 0.04968 | 56.09 | 57.46 | 83.2 | 66.23 | 3.188 | 2.614 |
+| sf_typical | 1.042 | 7.74 | 0.1183 | 57.31 | 53.79 | 80.68 | 104.7 | 2.925 | 3.811 |
+| fs_typical | 1.042 | 7.535 | 0.1176 | 57.1 | 54.43 | 80.79 | 105.4 | 2.943 | 3.32 |
+| sf_slow_cold | 1.046 | 17.16 | 0.1866 | 55.91 | 56.8 | 79.93 | 101.7 | 1.276 | 4.45 |
+| fs_slow_cold | 1.046 | 17.29 | 0.1874 | 55.69 | 57.37 | 79.87 | 102.3 | 1.3 | 4.431 |
+| sf_fast_hot | 1.036 | 15.87 | 0.1879 | 58.69 | 48.81 near | 80.75 | 103.7 | 3.445 | 2.637 |
+| fs_fast_hot | 1.036 | 15.4 | 0.1874 | 58.5 | 49.52 | 80.68 | 104.5 | 3.452 | 2.355 |
+| fs_cold | 1.041 | 7.535 | 0.1176 | 57.09 | 52.02 | 78.96 | 103 | 2.924 | 4.147 |
+| ss_best_passives_cold | 1.038 | 15.87 | 0.1822 | 58.58 | 47.01 near | 79.49 | 100.3 | 0.8274 | 4.173 |
+| ff_worst_passives_hot | 1.049 | 17.59 | 0.1812 | 55.78 | 59.03 | 82.13 | 106.7 | 4.004 | 1.934 |
+| ff_hot_low_supply | 1.036 | 15.67 | 0.1826 | 58.73 | 47.53 near | 83.49 | 104.9 | 0.8371 | 2.178 |
+| ss_cold_high_supply | 1.046 | 17.45 | 0.1813 | 55.49 | 58.76 | 79.23 | 101.4 | 3.944 | 3.837 |
+| tt_cold_low_supply | 1.041 | 7.783 | 0.1155 | 57.25 | 51.61 | 79.52 | 102.3 | 1.044 | 4.523 |
+| tt_hot_low_supply | 1.041 | 7.783 | 0.1155 | 56.96 | 55.05 | 85.11 | 104.9 | 1.109 | 2.251 |
+| hbt_worst_res_best_low | 1.053 | 33.63 | 0.1803 | 57.72 | 53.76 | 82.51 | 105.5 | 0.9545 | 2.556 |
+| hbt_best_res_worst_low | 1.034 | 30.34 | 0.1857 | 56.73 | 54.25 | 81.92 | 103 | 1.155 | 3.518 |
+| hbt_worst_res_best_high | 1.053 | 33.95 | 0.1857 | 57.7 | 53.91 | 80.45 | 105.9 | 3.536 | 3.241 |
+| hbt_best_res_worst_high | 1.034 | 30.11 | 0.18 | 56.69 | 54.43 | 80.5 | 103.7 | 3.751 | 3.555 |
 
 Of these, signoff/kragap_crossings.toml, which CI runs, holds the
 brown-out at fs_cold, where the limit cycle was found, and the three
 margins at hbt_worst_res_best_high and at hbt_best_res_worst_high, where
-the loop deck failed before. PSRR at 100 kHz, the stretch row, reads 14.9
-dB (ss_cold_high_supply) to 18.1 dB (ff_hot_low_supply) in the psrr runs
-of the same sweep, below its 30 dB at every crossing.
+the loop deck once failed.
 
 ### Open items
 
@@ -220,8 +209,8 @@ was designed and brought the step to 3.4 to 5.8 mV and PSRR at 100 kHz to
 or the transient fallback and its temperature sweep disagrees with the
 points solved alone, so it was taken back out (doc/failures.rst, "Error
 amplifier referenced to VDD, not landed"); its planted fault comes with it.
-The crossings and the 300-sample mismatch were not run again on the present
-followers and R3. The single-point trim of R2 and its register are not part
+The 300-sample mismatch was not run again on the present followers and R3.
+The single-point trim of R2 and its register are not part
 of this IP yet.
 
 ## Layout of the core
