@@ -125,7 +125,7 @@ of crossings/crossings.toml.
      - made
    * - CI
      - ``signoff run signoff/kragap.toml``
-     - clean clone at commit 70f77be, 2026-12-26 11:58 UTC; the spec run of f331ba9 (10:34 UTC) gave the same figures
+     - clean clone at commit 70f77be, 2026-12-26 11:58 UTC, 21.8 min; the spec run of f331ba9 (10:34 UTC) and the clean clone at 51bdd16 (12:32 UTC, 22.6 min) gave the same figures
    * - crossings
      - ``make crossings``
      - at commit bcc598f, 2026-12-26 12:20 UTC, 10 min (README, Crossings); the electrical table does not fold it in

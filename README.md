@@ -67,7 +67,8 @@ Every figure below comes from `signoff run signoff/kragap.toml` in the
 clean-clone CI run of commit 70f77be (started 2026-12-26 11:58 UTC), with the
 drawn core extracted (capacitance only) and the other blocks as schematics;
 signoff names that view "schematic" because five of the six cells are. The
-spec run of f331ba9 (started 10:34 UTC) gave the same figures. The model
+spec run of f331ba9 (started 10:34 UTC) and the clean-clone CI run of
+51bdd16 (started 12:32 UTC, 22.6 min) gave the same figures. The model
 rows are the model bench of the same run: the real-number model against the
 transistors at tt. The follower rows come from the follower bench, the
 others from the whole reference. Corners: tt is typical at 3.3 V and 27 C;
