@@ -172,6 +172,14 @@ def line_deviation(xs, ys):
     return [(y - mean_y - slope * (x - mean_x)) / span * 100 for x, y in zip(xs, ys)]
 
 
+def finish(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+
+
 def corner_label(corners, name, swept=None):
     corner = corners[name]
     parts = [corner["process"]] if corner["process"] != name else []
@@ -345,11 +353,8 @@ class Plots:
                 axes.semilogx(column(rows, 0), column(rows, 1), color=COLOURS[corner],
                               label=corner_label(self.corners, corner))
                 axes.plot([1e3, 1e5], figures[corner], linestyle="none", marker="o", color=COLOURS[corner])
-            axes.set_xlabel("frequency (Hz)")
-            axes.set_ylabel("PSRR of VREF (dB)")
-            axes.set_title("Supply rejection at VREF (dots: the 1 kHz and 100 kHz figures)", fontsize=10)
-            axes.grid(True, alpha=0.3)
-            axes.legend(fontsize=7)
+            finish(axes, "frequency (Hz)", "PSRR of VREF (dB)",
+                   "Supply rejection at VREF (dots: the 1 kHz and 100 kHz figures)")
             return self.save(figure, "psrr.png", self.run)
         return draw
 
@@ -420,7 +425,7 @@ class Plots:
         def draw():
             figure, axes = self.figure()
             for corner in CORNERS:
-                rise, fall, reference = references[corner][:3]
+                reference = references[corner][2]
                 rows = records[corner]
                 axes.plot([time * 1e6 for time in column(rows, 0)], [(value - reference) * 1e3 for value in column(rows, 1)],
                           color=COLOURS[corner], label=corner_label(self.corners, corner))
@@ -428,11 +433,8 @@ class Plots:
             for start, text in ((rise, "2.7 to 3.6 V"), (fall, "3.6 to 2.7 V")):
                 axes.axvspan(start * 1e6, start * 1e6 + 1, color="gray", alpha=0.3)
                 axes.annotate(text, (start * 1e6 + 1.5, 0), fontsize=7, color="dimgray")
-            axes.set_xlabel("time (us)")
-            axes.set_ylabel("VREF less its operating point (mV)")
-            axes.set_title("VREF through supply steps with 1 us edges (shaded)", fontsize=10)
-            axes.grid(True, alpha=0.3)
-            axes.legend(fontsize=7)
+            finish(axes, "time (us)", "VREF less its operating point (mV)",
+                   "VREF through supply steps with 1 us edges (shaded)")
             return self.save(figure, "supply_step.png", self.run)
         return draw
 
