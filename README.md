@@ -67,8 +67,9 @@ Every figure below comes from `signoff run signoff/kragap.toml` in the
 clean-clone CI run of commit 70f77be (started 2026-12-26 11:58 UTC), with the
 drawn core extracted (capacitance only) and the other blocks as schematics;
 signoff names that view "schematic" because five of the six cells are. The
-spec run of f331ba9 (started 10:34 UTC) and the clean-clone CI run of
-51bdd16 (started 12:32 UTC, 22.6 min) gave the same figures. The model
+spec run of f331ba9 (started 10:34 UTC) and the clean-clone CI runs of
+51bdd16 (started 12:32 UTC, 22.6 min) and 241628a (started 12:58 UTC,
+19.2 min) gave the same verdicts and figures. The model
 rows are the model bench of the same run: the real-number model against the
 transistors at tt. The follower rows come from the follower bench, the
 others from the whole reference. Corners: tt is typical at 3.3 V and 27 C;
@@ -300,8 +301,12 @@ and the extraction, measures the layout rules, runs `make test` and then
 
 ### CI time
 
-The clean-clone CI run of 70f77be (started 2026-12-26 11:58 UTC, 8 cores,
-nothing else running) took 21.8 minutes: signoff/kragap.toml's spec rows
+The last clean-clone CI run, of 241628a (started 2026-12-26 12:58 UTC, 8
+cores, nothing else running), took 19.2 minutes (1154 s): its spec rows 12.7
+minutes and its faults 4.8, with the slowest benches temp (58.5
+CPU-minutes, 53 runs), op (7.1, 56 runs), startup_slow (4.0), brownout (3.2)
+and supply_step (2.8). The run of 70f77be (started 11:58 UTC) took 21.8
+minutes: signoff/kragap.toml's spec rows
 14.4 minutes and its three planted faults 5.6, the core's configuration 0.7,
 the crossings' 1.0, the build and the tests the rest. The table gives each
 bench's CPU time in that run, from the start and end of each run folder,
