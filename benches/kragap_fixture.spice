@@ -1,14 +1,19 @@
-* kragap in its application: off-chip loads on both outputs, supply through 1 ohm,
-* VREF compensated for its 5 pF (RESERVOIR low)
+* kragap in its application: off-chip loads on both outputs, supply through 1 ohm
 * each bench defines vsupply from node supply to 0
 
 .include ../spice/kragap.spice
 
 rsupply supply vdd 1
-xdut vdd 0 vref vtemp 0 kragap
+xdut vdd 0 vref vtemp reservoir kragap
 
-rload_ref vref 0 20k
-cload_ref vref 0 5p
+* VREF's load: 5 pF with RESERVOIR strapped low, or a reservoir of 10 nF or more
+* with the pin strapped to VDD; rref=1T stands for a converter's reference pin,
+* which draws no DC current
+.param cref=5p rref=20k reservoir={cref > 1n ? 1 : 0}
+rstrap_high vdd reservoir {reservoir ? 1 : 1T}
+rstrap_low reservoir 0 {reservoir ? 1T : 1}
+rload_ref vref 0 {rref}
+cload_ref vref 0 {cref}
 rload_temp vtemp 0 20k
 cload_temp vtemp 0 5p
 

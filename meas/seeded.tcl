@@ -121,10 +121,14 @@ proc deckSupply {deck} {
 }
 
 # power-up from 0 V, 60 us with the supply ramped in 10 us to the deck's operating
-# supply; its end state on the blocks' own nets, as node voltages
-proc seed {name header netlist fixtureText {supply "\{vdd\}"} {params {}}} {
+# supply; its end state on the blocks' own nets, as node voltages. The fixture's
+# .param lines come from the deck, where the header's values have replaced them,
+# but VREF keeps its 5 pF: a reservoir would take milliseconds to charge, and the
+# operating point does not depend on it.
+proc seed {name header netlist fixtureText supply params} {
+    set fixtureLines [lsearch -all -inline -not -regexp [split $fixtureText \n] {^\.param\s}]
     spit $name.sp [join [list "kragap power-up for the operating point's node sets" \
-        ".include $header" [cells $netlist] $fixtureText {*}$params \
+        ".include $header" [cells $netlist] {*}$fixtureLines {*}$params ".param cref=5p" \
         "vsupply supply 0 pwl(0 0 10u $supply)" \
         ".options method=gear reltol=1e-4 interp" \
         ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write $name.raw" \
@@ -221,10 +225,11 @@ if {[catch {
             }
             set name alone_$temperature
             spit $name.header.spice $headerText
-            set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText]
+            set opDeck [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice]
+            set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText {*}[deckSupply $opDeck]]
             spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
             file delete -force op.dat
-            runAttempts [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice] $name
+            runAttempts $opDeck $name
             set values [string trim [slurp op.dat]]
             file rename -force op.dat $name.dat
             lassign $values vref vtemp va
