@@ -1,7 +1,6 @@
 CELLS := kragap_core kragap_bias kragap_startup kragap_ota kragap_buf kragap_buf_temp
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -58,14 +57,15 @@ plots:
 layout-rules: build/layout/kragap_core.gds
 	$(PYTHON_EXE) layout/layout_rules.py $< kragap_core
 
-# the whole reference at typical: VREF, VTEMP, supply current and box TC
-sim: netlist
-	@for bench in op idd temp; do \
-		rm -rf build/sim/$$bench && mkdir -p build/sim/$$bench && cp $(SPICEINIT) build/sim/$$bench/ && \
-		(cd build/sim/$$bench && ngspice -b $(CURDIR)/benches/$$bench.sp > run.log 2>&1) || \
-			{ echo "ngspice failed on $$bench (build/sim/$$bench/run.log)"; exit 1; }; \
-		(cd build/sim/$$bench && tclsh $(CURDIR)/meas/post.tcl $$bench) || exit 1; \
-	done
+# The whole reference at typical, run as the sign-off runs its benches: VREF,
+# VTEMP, the supply current and the box TC, with the extracted core. A row that
+# could not be measured fails the target.
+sim: netlist extracted
+	@rm -rf build/sim && mkdir -p build/sim
+	@status=0; signoff sim signoff/kragap.toml op idd temp --corner tt --samples 0 --out build/sim/runs \
+		> build/sim/signoff.log 2>&1 || status=$$?; cat build/sim/signoff.log; \
+		if [ $$status -ne 0 ] || grep -q 'not measured' build/sim/signoff.log; then \
+			echo "make sim: signoff sim exited with $$status or left a row unmeasured (build/sim/signoff.log)"; exit 1; fi
 
 # every bench at the crossings beside the sign-off corners, outside CI; the table
 # goes to build/crossings/crossings.md, misses and near misses marked; a cell

@@ -17,7 +17,9 @@ cload_ref vref 0 {cref}
 rload_temp vtemp 0 20k
 cload_temp vtemp 0 5p
 
-* The closed loop's matrix is ill-conditioned. Stricter pivoting, a 1 TOhm shunt on
-* every node and a junction gmin of 1e-11 S let the operating point converge. At most
-* 36 pA flows through them, against 5 uA in each core branch.
-.options rshunt=1e12 gmin=1e-11 pivrel=0.1
+* The closed loop's matrix is ill-conditioned: stricter pivoting and a 1 TOhm shunt
+* on every node let the operating point converge. The junction gmin stays at
+* ngspice's 1e-12 S, because it sits across every junction of all 306 npn13G2
+* units: 1e-11 S moved VTEMP by 0.13 mV at -40 C (doc/failures.rst). itl2 is the
+* Newton limit of each source step, the same in every deck that may step.
+.options rshunt=1e12 gmin=1e-12 pivrel=0.1 itl2=200

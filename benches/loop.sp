@@ -28,8 +28,8 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 
 .include kragap_nodeset.spice
 
-* as in kragap_fixture.spice, and itl2, the Newton iterations of each source step
-* (ngspice's default 50). Ramping the supply, the reference starts between 0.445
+* as in kragap_fixture.spice, whose itl2, the Newton iterations of each source step
+* (ngspice's default 50), was first set here. Ramping the supply, the reference starts between 0.445
 * and 0.450 V, where its DC solution jumps (PG 0.17 to 0 V, VA 6 mV to 0.34 V, a
 * 5 mV DC sweep of the supply at tt, bipolar bcs, resistor wcs, 3.6 V, 27 C).
 * There source stepping could not take that jump in 50 or 100 iterations and
@@ -38,7 +38,7 @@ iprobe_vtemp 0 VTEMP dc 0 ac 0
 * serves only where that fails. 500 took it too, but every
 * failed step then costs more: the operating point at slow_cold took 27, 43 and
 * 82 s with 50, 200 and 500.
-.options rshunt=1e12 gmin=1e-11 pivrel=0.1 itl2=200
+.options rshunt=1e12 gmin=1e-12 pivrel=0.1 itl2=200
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

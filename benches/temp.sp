@@ -13,10 +13,11 @@ kragap temperature sweep
 vsupply supply 0 {vdd}
 
 * meas/post.tcl temp reads temp.dat: temperature, VREF, VTEMP, VA. Both sweeps start
-* from the operating point at tstart, the corner's own temperature under signoff, and
-* step out 1 C at a time, each point from the last, so a fallback first point would be
-* carried along; post.tcl refuses a log that shows one. tstart appears twice; the
-* reader keeps one. meas/seeded.tcl solves -40 and 125 C again alone, each from its
+* from the operating point at tstart, which meas/seeded.tcl sets to the corner's
+* temperature or 100 C, whichever is lower, and step out 1 C at a time, each point
+* from the last. A first point reached by stepping or by the transient fallback would
+* be carried along, so post.tcl refuses a log that shows either. tstart appears twice;
+* the reader keeps one. meas/seeded.tcl solves -40 and 125 C again alone, each from its
 * own power-up, into temp_alone.dat, and post.tcl compares them with the sweep.
 .control
 set num_threads=1

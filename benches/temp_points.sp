@@ -12,10 +12,10 @@ vsupply supply 0 {vdd}
 
 * meas/post.tcl temp reads temp.dat: temperature, VREF, VTEMP, VA at -40, 27 and 125 C
 * only, so its box and line span those three points. Each point ends a walk of eight
-* equal steps out from the operating point at tstart, where the node sets were taken,
-* so no operating point is solved far from its seed. The steps are exact in binary
-* for tstart at -40, 27 or 125 C. A walk of one point gives scalars, which cannot be
-* indexed.
+* equal steps out from the operating point at tstart (the corner's temperature or
+* 100 C, whichever is lower), where the node sets were taken, so no operating point is
+* solved far from its seed. The steps are exact in binary for tstart at -40, 27 or
+* 100 C. A walk of one point gives scalars, which cannot be indexed.
 .control
 set num_threads=1
 set wr_singlescale

@@ -636,3 +636,59 @@ kit's subcircuit, so the steps stay: each such operating point costs 5 to
 slow_cold.
 
 *Fix:* none in the design. The posts still refuse any transient fallback.
+
+Temperature sweep started from a stepped point
+----------------------------------------------
+*Seen:* at fast_hot the temperature bench swept from 125 C, whose operating
+point Newton's method cannot reach on the kit's npn13G2 (the note above), so
+its first point came from dynamic gmin stepping. A sweep started that way
+drifted from the circuit's own solutions: with the error amplifier referenced
+to VDD (a75f5a2) VTEMP ended 0.211 mV from the point solved alone at -40 C,
+and 1.00 mV from a transient-op start. Source stepping once reported VREF
+1.280 V with VA and VB 0.23 mV apart where the open-loop core at that PG has
+them 31 mV apart, which is no solution at all.
+
+*Cause:* a DC sweep takes each point by Newton's method from the last, so an
+error in its first point is carried along, and stepping can end on a point
+that is not a solution.
+
+*Fix:* the sweep starts at the corner's temperature or 100 C, whichever is
+lower, where Newton's method converges, and steps to -40 and to 125 C. The
+ends that the sweep does not start from are solved again alone. A stepped
+operating point is then held for 1 s of transient at its own supply, each
+step a Newton solve from the last state, and counts only where VREF, VTEMP,
+VA and VB stay within 1 uV (meas/seeded.tcl writes the move, post.tcl judges
+it). The temperature post refuses a sweep whose log shows stepping. At
+fast_hot the sweep now starts at 100 C with no stepping, and the 125 C point,
+reached by dynamic gmin stepping, stayed within 14 nV on every node of the
+whole reference (``signoff sim signoff/kragap.toml temp --corner fast_hot
+--samples 0`` on 69f15ec with these changes: box TC 15.43 ppm/C, as before).
+With a junction gmin of 1e-11 S the 125 C point at slow_cold did not hold: a
+node of the VREF follower moved 137 uV (the next note).
+
+Junction gmin of 1e-11 S shifted the outputs
+--------------------------------------------
+*Seen:* the fixture set a junction gmin of 1e-11 S and said that at most
+36 pA flowed through it. The temperature bench with 1e-11 against 1e-12 S
+(``signoff sim signoff/kragap.toml temp --samples 0`` at each corner, the
+sweep's points at its ends):
+
+======================  ============  ============  ============
+shift, 1e-11 S against   tt            slow_cold     fast_hot
+1e-12 S
+======================  ============  ============  ============
+VREF at -40 C            +0.127 mV     +0.140 mV     +0.115 mV
+VTEMP at -40 C           +0.149 mV     +0.166 mV     +0.131 mV
+VREF at 125 C            +0.075 mV     +0.084 mV     +0.068 mV
+VTEMP at 125 C           +0.084 mV     +0.095 mV     +0.074 mV
+box TC (ppm/C)           7.61 / 7.44   17.18 / 17.51 15.43 / 15.23
+======================  ============  ============  ============
+
+*Cause:* the junction gmin sits across every junction of each of the 306
+npn13G2 units and of every MOS device, so with 1e-11 S it carries tens of
+nanoamperes in all, not 36 pA, and the core's 5 uA branches feel it.
+
+*Fix:* every deck runs at ngspice's 1e-12 S, with which every bench that was
+run converged (op, temp, start-up, brown-out and loop at the three corners),
+and the fixture's comment gives the shift. The stepping's iteration limit
+(itl2=200, once set only in the loop deck) is now in the fixture as well.

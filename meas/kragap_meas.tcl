@@ -1,7 +1,7 @@
 package provide kragap_meas 1.0
 
 namespace eval ::kragap::meas {
-    namespace export readTable readSweep checkSpan checkLog checkConducting checkSelfHeating boxTc lineDeviation settleTime stepResponse overshoot upperBound phaseMargin runScript
+    namespace export readTable readSweep checkSpan checkLog steppedLog checkNewton checkConducting checkSelfHeating boxTc lineDeviation settleTime stepResponse overshoot upperBound phaseMargin runScript
 }
 
 # numeric table written by ngspice wrdata (wr_singlescale, wr_vecnames)
@@ -91,6 +91,30 @@ proc ::kragap::meas::checkLog {path} {
     set text [ReadText $path "simulator log"]
     if {[string first "Transient op started" $text] >= 0} {
         error "$path: an operating point fell back to a transient one"
+    }
+}
+
+# an operating point that needed gmin or source stepping
+proc ::kragap::meas::steppedLog {path} {
+    set text [ReadText $path "simulator log"]
+    return [regexp -nocase {starting (dynamic |true )?gmin stepping|starting source stepping} $text]
+}
+
+# A stepped operating point counts only where Newton's method started from it stays
+# on it: meas/seeded.tcl writes the largest move of any node into LOG's .newton.dat.
+proc ::kragap::meas::checkNewton {path {tolerance 1e-6}} {
+    if {![steppedLog $path]} {
+        return
+    }
+    set check [file rootname $path].newton.dat
+    set words [regexp -all -inline {\S+} [ReadText $check "Newton check of a stepped operating point,"]]
+    lassign $words move node
+    if {[llength $words] != 2 || ![string is double -strict $move] || ![regexp {^[-+0-9.eE]+$} $move]} {
+        error "$check: not a move and a node: '[join $words]'"
+    }
+    if {$move > $tolerance} {
+        error [format "%s: the operating point was reached by stepping, and Newton's method started from it moved %s by %.3g V" \
+            $path $node $move]
     }
 }
 

@@ -31,7 +31,12 @@ proc operating {} {
     puts [format "vtemp_v = %.6f" $vtemp]
 }
 
+# The sweep's first point must converge by Newton's method: a sweep that starts
+# from a stepped point drifts from the circuit's own solutions.
 proc temperature {} {
+    if {[steppedLog [file join [folder] run.log]]} {
+        error "the sweep's first point needed gmin or source stepping"
+    }
     set rows [sweep temp.dat 4]
     set temperatures [column $rows 0]
     checkSpan $temperatures -40 125
@@ -46,6 +51,9 @@ proc temperature {} {
 proc checkAlone {rows alone} {
     foreach point $alone {
         lassign $point temperature vref vtemp va
+        set log [file join [folder] alone_$temperature.log]
+        checkLog $log
+        checkNewton $log
         checkConducting $va
         set index [lsearch -exact -real -index 0 $rows $temperature]
         if {$index < 0} {
@@ -80,15 +88,22 @@ proc current {} {
 }
 
 proc settling {} {
-    lassign [lindex [table settle_ref.dat 5 1] 0] start ramp supply final va
+    lassign [lindex [table settle_ref.dat 6 1] 0] start ramp supply final va vtempFinal
     checkConducting $va
     if {$supply < 2.7} {
         error "supply of $supply V never reaches 2.7 V"
     }
     # t0 from the source's own ramp: at 2.7 V the pin may never quite reach it
     set t0 [expr {$start + $ramp * 2.7 / $supply}]
-    set rows [table settle.dat 2]
+    set rows [table settle.dat 3]
     set times [column $rows 0]
+
+    # also from the start of the ramp, with the supply at that moment: the lowest
+    # VDD at which VREF holds within 1%
+    if {[catch {settleTime $times [column $rows 1] $start $final 0.01} fromStart]} {
+        set fromStart [expr {([lindex $times end] - $start) * 1e6}]
+    }
+    set validSupply [expr {$supply * min(1.0, $fromStart * 1e-6 / $ramp)}]
     if {[catch {settleTime $times [column $rows 1] $t0 $final 0.01} settle]} {
         if {![string match "never settled*" $settle]} {
             error $settle
@@ -105,7 +120,22 @@ proc settling {} {
         set settle $length
     }
     puts [format "settle_us = %.4f" $settle]
+    puts [format "settle_start_us = %.4f" $fromStart]
+    puts [format "valid_vdd_v = %.4f" $validSupply]
     puts [format "overshoot_pct = %.3f" [overshoot [column $rows 1] $final]]
+
+    # VTEMP's rise above its own final value, in mV
+    set vtemps [column $rows 2]
+    set highest [tcl::mathfunc::max {*}$vtemps]
+    puts [format "vtemp_over_mv = %.3f" [expr {max(0.0, $highest - $vtempFinal) * 1e3}]]
+}
+
+# the brown-out: settling as on a ramp, and the largest current that the part drives
+# back into the supply
+proc brownout {} {
+    settling
+    set currents [column [table backflow.dat 2] 1]
+    puts [format "backflow_ma = %.4f" [expr {max(0.0, [tcl::mathfunc::max {*}$currents]) * 1e3}]]
 }
 
 # supply steps: peak deviation from the operating point, and the recovery to
@@ -192,13 +222,16 @@ proc loops {} {
     }
 }
 
-set commands {op operating temp temperature line line psrr rejection idd current startup settling step supplyStep loop loops noise noise}
+set commands {op operating temp temperature line line psrr rejection idd current startup settling brownout brownout step supplyStep loop loops noise noise}
 if {[llength $argv] != 1 || ![dict exists $commands [lindex $argv 0]]} {
     puts stderr "usage: post.tcl [join [dict keys $commands] |]"
     exit 2
 }
 if {[catch {
     checkLog [file join [folder] run.log]
+    if {[lindex $argv 0] ne "temp"} {
+        checkNewton [file join [folder] run.log]
+    }
     [dict get $commands [lindex $argv 0]]
 } message]} {
     puts stderr "post.tcl [lindex $argv 0]: $message"

@@ -78,6 +78,11 @@ proc lastPoint {raw} {
     return $result
 }
 
+proc sweepStart {} {
+    global sweepLimit
+    return [expr {min([environment SIGNOFF_TEMP], $sweepLimit)}]
+}
+
 # a bench deck with signoff's header and cells and the given node sets; a deck's own
 # .param gives way to the header's, and an at value that nothing in the deck reads
 # fails the run before a seed's minute is spent
@@ -90,7 +95,7 @@ proc benchDeck {bench header netlist fixtureText nodesetFile} {
             {^\.include kragap_cells\.spice$} {lappend deck [cells $netlist]}
             {^\.include kragap_fixture\.spice$} {lappend deck $fixtureText}
             {^\.include kragap_nodeset\.spice$} {lappend deck ".include $nodesetFile"}
-            {^\.param tstart=} {lappend deck ".param tstart=[environment SIGNOFF_TEMP]"}
+            {^\.param tstart=} {lappend deck ".param tstart=[sweepStart]"}
             default {lappend deck $line}
         }
     }
@@ -122,11 +127,29 @@ proc deckSupply {deck} {
 
 # power-up from 0 V, 60 us with the supply ramped in 10 us to the deck's operating
 # supply; its end state on the blocks' own nets, as node voltages. The fixture's
-# .param lines come from the deck, where the header's values have replaced them,
-# but VREF keeps its 5 pF: a reservoir would take milliseconds to charge, and the
-# operating point does not depend on it.
+# .param lines give way to the header's and the deck's, but VREF keeps its 5 pF: a
+# reservoir would take milliseconds to charge, and the operating point does not
+# depend on it.
 proc seed {name header netlist fixtureText supply params} {
-    set fixtureLines [lsearch -all -inline -not -regexp [split $fixtureText \n] {^\.param\s}]
+    set fixed {}
+    foreach line [split [slurp $header] \n] {
+        if {[regexp -nocase {^\s*\.param\M} $line]} {
+            lappend fixed {*}[dict keys [::kragap::deck::assignments $line]]
+        }
+    }
+    set fixtureLines {}
+    foreach line [split $fixtureText \n] {
+        if {[regexp -nocase {^\s*\.param\M} $line]} {
+            set kept {}
+            foreach {param value} [::kragap::deck::assignments $line] {
+                if {$param ni $fixed} {
+                    lappend kept "$param=$value"
+                }
+            }
+            set line [expr {$kept eq {} ? "" : ".param [join $kept]"}]
+        }
+        lappend fixtureLines $line
+    }
     spit $name.sp [join [list "kragap power-up for the operating point's node sets" \
         ".include $header" [cells $netlist] {*}$fixtureLines {*}$params ".param cref=5p" \
         "vsupply supply 0 pwl(0 0 10u $supply)" \
@@ -170,10 +193,99 @@ proc runAttempts {deck name} {
     }
 }
 
-# temperatures at which a sweep's points are solved again alone, each from its own
-# power-up at that temperature, for post.tcl to compare with the sweep; the one at
-# the corner's own temperature is left out
+# signoff's header with its .temp line replaced
+proc headerAt {header temperature name} {
+    set headerText [slurp $header]
+    if {[regsub -all -line {^\.temp\s+\S+\s*$} $headerText ".temp $temperature" headerText] != 1} {
+        error "$header holds no single .temp line"
+    }
+    spit $name $headerText
+    return $name
+}
+
+# voltages of the first and the last point of an ascii raw file, as name value pairs
+proc endPoints {raw} {
+    set lines [split [slurp $raw] \n]
+    set count [lindex [lsearch -inline -regexp $lines {^No\. Variables:}] end]
+    set start [lsearch -exact $lines "Variables:"]
+    set values [lsearch -exact $lines "Values:"]
+    if {![string is integer -strict $count] || $start < 0 || $values < 0} {
+        error "$raw is no ascii raw file"
+    }
+    set words {}
+    foreach line [lrange $lines $values+1 end] {
+        lappend words {*}[regexp -all -inline {\S+} $line]
+    }
+    if {[llength $words] < 2 * ($count + 1) || [llength $words] % ($count + 1) != 0} {
+        error "$raw holds fewer than two complete points"
+    }
+    set first {}
+    set last {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lassign [regexp -all -inline {\S+} [lindex $lines $start+$index]] number name type
+        if {$type ne "voltage"} {
+            continue
+        }
+        foreach point {first last} offset [list $index [expr {[llength $words] - $count - 1 + $index}]] {
+            set value [lindex $words $offset]
+            if {![string is double -strict $value]} {
+                error "$raw: not a number '$value' for $name"
+            }
+            lappend $point $name $value
+        }
+    }
+    return [list $first $last]
+}
+
+# A stepped operating point counts only where Newton's method, started from every
+# node voltage of it (device-internal nodes too), stays on it. ngspice takes no node
+# set on an internal node, so the deck's operating point is held for 1 s of transient
+# at the supply's DC value: every step is a Newton solve from the last state, and
+# the long steps make it the DC problem. The largest move of the outputs and of the
+# core loop's inputs goes to NAME.newton.dat for post.tcl to judge.
+set judged {vref vtemp xdut.va xdut.vb}
+
+proc newtonCheck {deck name} {
+    global judged
+    set control [lsearch -exact $deck ".control"]
+    lassign [deckSupply $deck] supply
+    set lines {}
+    foreach line [lrange $deck 0 $control-1] {
+        if {[regexp {^vsupply\s} $line]} {
+            set line "vsupply supply 0 dc $supply"
+        }
+        lappend lines $line
+    }
+    lappend lines ".control" "set num_threads=1" "tran 0.25 1 0 0.25" \
+        "set filetype=ascii" "write $name.newton.raw" ".endc" ".end"
+    spit $name.newton.sp [join $lines \n]\n
+    ngspice $name.newton.sp $name.newton.log
+    lassign [endPoints $name.newton.raw] first last
+    set largest 0.0
+    set where ""
+    foreach node $judged {
+        set node v($node)
+        if {![dict exists $first $node]} {
+            error "$name.newton.raw has no $node"
+        }
+        set move [expr {abs([dict get $last $node] - [dict get $first $node])}]
+        if {$move >= $largest} {
+            set largest $move
+            set where $node
+        }
+    }
+    file delete $name.newton.raw
+    spit $name.newton.dat "$largest $where\n"
+}
+
+# Temperatures at which a sweep's points are solved again alone, each from its own
+# power-up at that temperature, for post.tcl to compare with the sweep; the one the
+# sweep starts from is left out. The sweep starts at the corner's temperature or at
+# 100 C, whichever is lower: at 120 and 125 C Newton's method fails on the kit's
+# npn13G2, and a sweep that starts from a stepped point drifts from the circuit's
+# own solutions (doc/failures.rst).
 set alone {temp {-40 125} temp_points {-40 125}}
+set sweepLimit 100
 
 set bench [lindex $argv 0]
 set post [lindex $argv 1]
@@ -192,8 +304,13 @@ if {[catch {
     set top [file join $root spice kragap.spice]
     set fixtureText [string map [list "../spice/kragap.spice" $top] [slurp $fixture]]
 
+    # a sweep's node sets come from a power-up at the temperature it starts from
+    set seedHeader $header
+    if {[dict exists $alone $bench] && [sweepStart] != [environment SIGNOFF_TEMP]} {
+        set seedHeader [headerAt $header [sweepStart] seed.header.spice]
+    }
     set deck [benchDeck $bench $header $netlist $fixtureText seed_nodeset.spice]
-    set seeded [seed seed $header $netlist $fixtureText {*}[deckSupply $deck]]
+    set seeded [seed seed $seedHeader $netlist $fixtureText {*}[deckSupply $deck]]
     set nodesets [nodesetLines $seeded]
 
     # The loop deck splits PG, VREF and VTEMP at its probes. Without a node set on
@@ -209,27 +326,27 @@ if {[catch {
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
     runAttempts $deck run
+    if {[::kragap::meas::steppedLog run.log] && ![dict exists $alone $bench]} {
+        newtonCheck $deck run
+    }
 
     # the op deck at each of those temperatures, with the header's .temp replaced
     if {[dict exists $alone $bench]} {
         set points {}
         foreach temperature [dict get $alone $bench] {
-            # the sweep's first point is already the operating point at the corner's
-            # own temperature, from the seed's node sets
-            if {$temperature == [environment SIGNOFF_TEMP]} {
+            if {$temperature == [sweepStart]} {
                 continue
             }
-            set headerText [slurp $header]
-            if {[regsub -all -line {^\.temp\s+\S+\s*$} $headerText ".temp $temperature" headerText] != 1} {
-                error "$header holds no single .temp line"
-            }
             set name alone_$temperature
-            spit $name.header.spice $headerText
+            headerAt $header $temperature $name.header.spice
             set opDeck [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice]
             set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText {*}[deckSupply $opDeck]]
             spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
             file delete -force op.dat
             runAttempts $opDeck $name
+            if {[::kragap::meas::steppedLog $name.log]} {
+                newtonCheck $opDeck $name
+            }
             set values [string trim [slurp op.dat]]
             file rename -force op.dat $name.dat
             lassign $values vref vtemp va

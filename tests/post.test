@@ -46,19 +46,37 @@ test post-settle-at-2v7 {the supply ends exactly at 2.7 V, so t0 is the end of t
     lassign [post startup settle_ends_at_2v7] code output
     list $code $output
 } -result {0 {settle_us = 12.8000
-overshoot_pct = 0.000}}
+settle_start_us = 1012.8000
+valid_vdd_v = 2.7000
+overshoot_pct = 0.000
+vtemp_over_mv = 0.000}}
+
+test post-settle-early {VREF within 1% at 0.598 ms of a 1 ms ramp to 3.3 V: 0 us after 2.7 V, valid from 1.974 V} -body {
+    lassign [post startup settle_early] code output
+    list $code $output
+} -result {0 {settle_us = 0.0000
+settle_start_us = 598.0741
+valid_vdd_v = 1.9736
+overshoot_pct = 0.000
+vtemp_over_mv = 0.000}}
 
 test post-settle-flat-zero {a reference that never starts reads as long as its record, past every settle row} -body {
     lassign [post startup settle_flat_zero] code output
     list $code $output
 } -result {0 {settle_us = 141.8182
-overshoot_pct = 0.000}}
+settle_start_us = 150.0000
+valid_vdd_v = 3.3000
+overshoot_pct = 0.000
+vtemp_over_mv = 0.000}}
 
 test post-settle-plateau {a core stuck at 0.6 V reads as long as its record} -body {
     lassign [post startup settle_plateau] code output
     list $code $output
 } -result {0 {settle_us = 141.8182
-overshoot_pct = 0.000}}
+settle_start_us = 150.0000
+valid_vdd_v = 3.3000
+overshoot_pct = 0.000
+vtemp_over_mv = 0.000}}
 
 test post-settle-short {an unsettled record that ends 31.8 us past t0 cannot show a miss, so it fails} -body {
     lassign [post startup settle_short] code output
@@ -86,6 +104,48 @@ test post-op-zero-current {a core with VA near 0 V sits in its zero-current stat
 test post-op-fallback {an operating point that fell back to a transient one is refused} -body {
     lassign [post op op_fallback] code output
     list $code [string match {*fell back to a transient one*} $output]
+} -result {1 1}
+
+test post-op-stepped-held {a stepped operating point that Newton's method holds within 1 uV counts} -body {
+    lassign [post op op_stepped_held] code output
+    list $code $output
+} -result {0 {vref_v = 1.041200
+vtemp_v = 0.503100}}
+
+test post-op-stepped-moved {a stepped operating point that Newton's method leaves by 32 uV is refused} -body {
+    lassign [post op op_stepped_moved] code output
+    list $code [string match {*reached by stepping*moved v(xdut.pg) by 3.2e-05 V*} $output]
+} -result {1 1}
+
+test post-op-stepped-unchecked {a stepped operating point with no Newton check fails} -body {
+    lassign [post op op_stepped_unchecked] code output
+    list $code [string match {*no Newton check*} $output]
+} -result {1 1}
+
+test post-temp-stepped-start {a sweep whose first point needed stepping is refused} -body {
+    lassign [post temp temp_stepped_start] code output
+    list $code [string match {*first point needed gmin or source stepping*} $output]
+} -result {1 1}
+
+test post-temp-alone-held {a stepped 125 C point that Newton's method holds gives the figures of the plain one} -body {
+    lassign [post temp temp_alone_held] code output
+    list $code $output
+} -result {0 {vref_tc_ppm = 60.3045
+vtemp_nonlin_pct = 0.08876}}
+
+test post-temp-alone-moved {a stepped 125 C point that Newton's method leaves by 2.1 uV is refused} -body {
+    lassign [post temp temp_alone_moved] code output
+    list $code [string match {*alone_125.log*moved v(xdut.xcore.vbe2) by 2.1e-06 V*} $output]
+} -result {1 1}
+
+test post-temp-alone-unchecked {a stepped 125 C point with no Newton check fails} -body {
+    lassign [post temp temp_alone_unchecked] code output
+    list $code [string match {*no Newton check*alone_125.newton.dat*} $output]
+} -result {1 1}
+
+test post-temp-alone-check-garbled {a Newton check that reads nan fails} -body {
+    lassign [post temp temp_alone_check_garbled] code output
+    list $code [string match {*not a move and a node*} $output]
 } -result {1 1}
 
 test post-op-no-log {a run with no simulator log fails} -body {
@@ -116,10 +176,24 @@ test post-idd-known {current as the bench wrote it} -body {
 } -result {0 {idd_ua = 251.500}}
 
 test post-brownout-known {t0 is where the returning supply passes 2.7 V, after the drop} -body {
-    lassign [post startup brownout_known] code output
+    lassign [post brownout brownout_known] code output
     list $code $output
 } -result {0 {settle_us = 3.7236
-overshoot_pct = 0.000}}
+settle_start_us = 3.7400
+valid_vdd_v = 3.3000
+overshoot_pct = 0.000
+vtemp_over_mv = 0.000
+backflow_ma = 2.5000}}
+
+test post-brownout-no-backflow {a brown-out record without the supply current fails} -body {
+    lassign [post brownout brownout_no_backflow] code output
+    list $code [string match {*no table*backflow.dat*} $output]
+} -result {1 1}
+
+test post-settle-vtemp-garbled {a nan in VTEMP's record fails} -body {
+    lassign [post startup settle_vtemp_garbled] code output
+    list $code [string match {*not a number*} $output]
+} -result {1 1}
 
 test post-noise-known {flat 10 and 20 nV/sqrt(Hz): rms is the density times the root of the band} -body {
     lassign [post noise noise_known] code output
@@ -143,11 +217,14 @@ test post-unknown-command {a bench name that post.tcl does not know} -body {
 
 cleanupTests
 
-test post-startup-overshoot {a 10% peak above the operating point after the ramp} -body {
+test post-startup-overshoot {a 10% peak above the operating point after the ramp, and VTEMP 49.12 mV above its own} -body {
     lassign [post startup startup_overshoot] code output
     list $code $output
 } -result {0 {settle_us = 82.4000
-overshoot_pct = 10.000}}
+settle_start_us = 1082.4000
+valid_vdd_v = 2.7000
+overshoot_pct = 10.000
+vtemp_over_mv = 49.120}}
 
 # supply steps
 test post-step-known {the falling edge is the worse: 30 mV and 3 us} -body {

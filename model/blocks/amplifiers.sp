@@ -3,7 +3,7 @@ kragap error amplifier and followers for the model: offsets and gain
 .include kragap_cells.spice
 .include levels.spice
 .param vdd=3.3
-.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-12 itl2=200
 
 * levels.spice, written by model/bench.tcl, holds against temperature: lva (VA, the
 * amplifier's input level), lpg (PG from the mirror run, its output level), lcurrent

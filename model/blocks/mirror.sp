@@ -3,7 +3,7 @@ kragap_core mirror for the model: branch currents at the drain voltages of the l
 .include kragap_cells.spice
 .include levels.spice
 .param vdd=3.3
-.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-12 itl2=200
 
 * the core's mirror, one device pair a branch as drawn (MP1 to MP4 and MPB); the
 * branch loads sit inside kragap_core, so the pairs are placed here on their own.
