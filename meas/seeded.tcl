@@ -203,49 +203,15 @@ proc headerAt {header temperature name} {
     return $name
 }
 
-# voltages of the first and the last point of an ascii raw file, as name value pairs
-proc endPoints {raw} {
-    set lines [split [slurp $raw] \n]
-    set count [lindex [lsearch -inline -regexp $lines {^No\. Variables:}] end]
-    set start [lsearch -exact $lines "Variables:"]
-    set values [lsearch -exact $lines "Values:"]
-    if {![string is integer -strict $count] || $start < 0 || $values < 0} {
-        error "$raw is no ascii raw file"
-    }
-    set words {}
-    foreach line [lrange $lines $values+1 end] {
-        lappend words {*}[regexp -all -inline {\S+} $line]
-    }
-    if {[llength $words] < 2 * ($count + 1) || [llength $words] % ($count + 1) != 0} {
-        error "$raw holds fewer than two complete points"
-    }
-    set first {}
-    set last {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lassign [regexp -all -inline {\S+} [lindex $lines $start+$index]] number name type
-        if {$type ne "voltage"} {
-            continue
-        }
-        foreach point {first last} offset [list $index [expr {[llength $words] - $count - 1 + $index}]] {
-            set value [lindex $words $offset]
-            if {![string is double -strict $value]} {
-                error "$raw: not a number '$value' for $name"
-            }
-            lappend $point $name $value
-        }
-    }
-    return [list $first $last]
-}
-
 # A stepped operating point counts only where Newton's method, started from every
 # node voltage of it (device-internal nodes too), stays on it. ngspice takes no node
 # set on an internal node, so the deck's operating point is held for 1 s of transient
 # at the supply's DC value: every step is a Newton solve from the last state, and
-# the long steps make it the DC problem. The largest move of the outputs and of the
-# core loop's inputs goes to NAME.newton.dat for post.tcl to judge.
+# the long steps make it the DC problem. The hold deck writes the outputs and the
+# core loop's inputs at every step into NAME.hold.dat.
 set judged {vref vtemp xdut.va xdut.vb}
 
-proc newtonCheck {deck name} {
+proc holdDeck {deck name} {
     global judged
     set control [lsearch -exact $deck ".control"]
     lassign [deckSupply $deck] supply
@@ -256,26 +222,37 @@ proc newtonCheck {deck name} {
         }
         lappend lines $line
     }
-    lappend lines ".control" "set num_threads=1" "tran 0.25 1 0 0.25" \
-        "set filetype=ascii" "write $name.newton.raw" ".endc" ".end"
-    spit $name.newton.sp [join $lines \n]\n
-    ngspice $name.newton.sp $name.newton.log
-    lassign [endPoints $name.newton.raw] first last
+    set vectors [lmap node $judged {string cat v( $node )}]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
+        "tran 0.25 1 0 0.25" "wrdata $name.hold.dat [join $vectors]" ".endc" ".end"
+    return $lines
+}
+
+# The largest move of the judged nodes over the hold goes to NAME.newton.dat for
+# post.tcl to judge; the operating point itself, the hold's first row, is returned.
+proc holdResult {name} {
+    global judged
+    set rows [::kragap::meas::readTable $name.hold.dat [expr {[llength $judged] + 1}]]
+    set first [lrange [lindex $rows 0] 1 end]
+    set last [lrange [lindex $rows end] 1 end]
     set largest 0.0
     set where ""
-    foreach node $judged {
-        set node v($node)
-        if {![dict exists $first $node]} {
-            error "$name.newton.raw has no $node"
-        }
-        set move [expr {abs([dict get $last $node] - [dict get $first $node])}]
+    foreach node $judged start $first end $last {
+        set move [expr {abs($end - $start)}]
         if {$move >= $largest} {
             set largest $move
-            set where $node
+            set where v($node)
         }
     }
-    file delete $name.newton.raw
     spit $name.newton.dat "$largest $where\n"
+    return $first
+}
+
+# a deck's operating point held, after the deck itself needed stepping
+proc newtonCheck {deck name} {
+    spit $name.newton.sp [join [holdDeck $deck $name] \n]\n
+    ngspice $name.newton.sp $name.newton.log
+    holdResult $name
 }
 
 # Temperatures at which a sweep's points are solved again alone, each from its own
@@ -339,17 +316,13 @@ if {[catch {
             }
             set name alone_$temperature
             headerAt $header $temperature $name.header.spice
+            # the op deck's circuit, its operating point held as the check above
+            # holds it, so that a stepped point needs no second run
             set opDeck [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice]
             set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText {*}[deckSupply $opDeck]]
             spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
-            file delete -force op.dat
-            runAttempts $opDeck $name
-            if {[::kragap::meas::steppedLog $name.log]} {
-                newtonCheck $opDeck $name
-            }
-            set values [string trim [slurp op.dat]]
-            file rename -force op.dat $name.dat
-            lassign $values vref vtemp va
+            runAttempts [holdDeck $opDeck $name] $name
+            lassign [holdResult $name] vref vtemp va
             lappend points "$temperature $vref $vtemp $va"
         }
         spit temp_alone.dat [join $points \n]\n
