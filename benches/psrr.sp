@@ -8,9 +8,10 @@ kragap supply rejection
 
 vsupply supply 0 dc {vdd} ac 1
 
-* meas/post.tcl psrr reads psrr.dat: rejection at 1 kHz and 100 kHz, and VA.
-* The whole curve (frequency, rejection in dB) goes to psrr_curve.dat for the
-* datasheet plots. It is swept after psrr.dat is written, so the two figures
+* meas/post.tcl psrr reads psrr.dat: rejection at VREF at 1 kHz and 100 kHz, VA,
+* and rejection at VTEMP at the same frequencies. The whole curve (frequency,
+* rejection at VREF and at VTEMP in dB) goes to psrr_curve.dat for the datasheet
+* plots. It is swept after psrr.dat is written, so the two figures
 * still come from their own single-point runs.
 .control
 set num_threads=1
@@ -19,16 +20,20 @@ let va_op = v(xdut.va)
 set va_text = "$&va_op"
 ac lin 1 1k 1k
 let at1k = -db(v(vref))
+let vtemp1k = -db(v(vtemp))
 set at1k_text = "$&at1k"
+set vtemp1k_text = "$&vtemp1k"
 ac lin 1 100k 100k
 let at100k = -db(v(vref))
-echo "$at1k_text $&at100k $va_text" > psrr.dat
+let vtemp100k = -db(v(vtemp))
+echo "$at1k_text $&at100k $va_text $vtemp1k_text $&vtemp100k" > psrr.dat
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 ac dec 20 1 100meg
 let psrr_db = -db(v(vref))
-wrdata psrr_curve.dat psrr_db
+let psrr_vtemp_db = -db(v(vtemp))
+wrdata psrr_curve.dat psrr_db psrr_vtemp_db
 .endc
 .end

@@ -25,6 +25,10 @@ LOOPS = {
     "vtemp": ("VTEMP follower", "vtemp_buf_pm_deg"),
 }
 LARGEST_PNG = 100_000
+RAMPS = {
+    "startup_fast": [("0.3u", 0.3e-6), ("3u", 3e-6), (None, 10e-6), ("30u", 30e-6)],
+    "startup_slow": [("300u", 300e-6), (None, 1e-3)],
+}
 
 
 class PlotError(Exception):
@@ -343,18 +347,20 @@ class Plots:
         curves = {}
         figures = {}
         for corner in CORNERS:
-            curves[corner] = self.attempt(read_curve, self.bench_file("psrr", corner, "psrr_curve.dat"), 2)
-            rows = self.attempt(read_table, self.bench_file("psrr", corner, "psrr.dat"), 3, 1)
+            curves[corner] = self.attempt(read_curve, self.bench_file("psrr", corner, "psrr_curve.dat"), 3)
+            rows = self.attempt(read_table, self.bench_file("psrr", corner, "psrr.dat"), 5, 1)
             figures[corner] = rows and rows[0][:2]
 
         def draw():
             figure, axes = self.figure()
             for corner, rows in curves.items():
                 axes.semilogx(column(rows, 0), column(rows, 1), color=COLOURS[corner],
-                              label=corner_label(self.corners, corner))
+                              label=f"VREF, {corner_label(self.corners, corner)}")
+                axes.semilogx(column(rows, 0), column(rows, 2), color=COLOURS[corner], linestyle="--",
+                              label=f"VTEMP, {corner}")
                 axes.plot([1e3, 1e5], figures[corner], linestyle="none", marker="o", color=COLOURS[corner])
-            finish(axes, "frequency (Hz)", "PSRR of VREF (dB)",
-                   "Supply rejection at VREF (dots: the 1 kHz and 100 kHz figures)")
+            finish(axes, "frequency (Hz)", "PSRR (dB)",
+                   "Supply rejection at VREF and VTEMP (dots: VREF's 1 kHz and 100 kHz figures)")
             return self.save(figure, "psrr.png", self.run)
         return draw
 
@@ -391,7 +397,7 @@ class Plots:
         records = {}
         for bench in ("startup_fast", "startup_slow"):
             for corner in CORNERS:
-                records[bench, corner] = self.attempt(read_curve, self.bench_file(bench, corner, "settle.dat"), 2)
+                records[bench, corner] = self.attempt(read_curve, self.bench_file(bench, corner, "settle.dat"), 3)
 
         def draw():
             figure, panels = self.figure(1, 2, sharey=True)
@@ -400,17 +406,48 @@ class Plots:
                                                  ("10 us supply ramp, first 50 us", "1 ms supply ramp"), (50, None)):
                 for corner in CORNERS:
                     rows = records[bench, corner]
-                    axes.plot([time * 1e6 for time in column(rows, 0)], column(rows, 1),
-                              color=COLOURS[corner], label=corner_label(self.corners, corner))
+                    times = [time * 1e6 for time in column(rows, 0)]
+                    axes.plot(times, column(rows, 1), color=COLOURS[corner], label=corner_label(self.corners, corner))
+                    axes.plot(times, column(rows, 2), color=COLOURS[corner], linestyle="--")
                 if shown:
                     axes.set_xlim(0, shown)
                 axes.set_title(title, fontsize=9)
                 axes.set_xlabel("time (us)")
                 axes.grid(True, alpha=0.3)
-            panels[0].set_ylabel("VREF (V)")
+            panels[0].set_ylabel("VREF, and VTEMP dashed (V)")
             panels[0].legend(fontsize=7)
-            figure.suptitle("VREF at start-up, supply ramped from 0 V", fontsize=10)
+            figure.suptitle("VREF and VTEMP at start-up, supply ramped from 0 V", fontsize=10)
             return self.save(figure, "startup.png", self.run)
+        return draw
+
+    # the figures that post.tcl printed for each ramp, from the runs that the rows' at
+    # values made (folder CORNER_tramp_VALUE; the bench's own ramp in CORNER)
+    def overshoot(self):
+        figures = {}
+        for corner in CORNERS:
+            for bench, ramps in RAMPS.items():
+                for ramp, seconds in ramps:
+                    folder = corner if ramp is None else f"{corner}_tramp_{ramp}"
+                    log = self.bench_file(bench, folder, "command.log")
+                    figures[corner, seconds] = [self.attempt(read_figure, log, name)
+                                                for name in ("overshoot_pct", "vtemp_over_mv")]
+
+        def draw():
+            figure, panels = self.figure(1, 2)
+            ramps = sorted({seconds for corner, seconds in figures})
+            for corner in CORNERS:
+                for index, axes in enumerate(panels):
+                    axes.semilogx([seconds * 1e6 for seconds in ramps],
+                                  [figures[corner, seconds][index] for seconds in ramps],
+                                  marker="o", color=COLOURS[corner], label=corner_label(self.corners, corner))
+            for axes, budget, label in zip(panels, (5, 52), ("VREF overshoot (%)", "VTEMP above its final value (mV)")):
+                axes.axhline(budget, color="black", linestyle=":", linewidth=1)
+                axes.set_xlabel("supply ramp from 0 V (us)")
+                axes.set_ylabel(label)
+                axes.grid(True, alpha=0.3)
+            panels[0].legend(fontsize=7)
+            figure.suptitle("Start-up overshoot against the supply's ramp time (dotted: budget)", fontsize=10)
+            return self.save(figure, "overshoot.png", self.run)
         return draw
 
     # VREF less its operating point at 2.7 V, as post.tcl reads the record
@@ -464,7 +501,8 @@ class Plots:
         return lambda: f"{path} is present"
 
 
-PLOTS = ["vref_temp", "vtemp_temp", "ratio_error", "psrr", "loop", "startup", "supply_step", "mismatch", "layout"]
+PLOTS = ["vref_temp", "vtemp_temp", "ratio_error", "psrr", "loop", "startup", "overshoot", "supply_step", "mismatch",
+         "layout"]
 
 
 def main():
@@ -489,6 +527,7 @@ def main():
         "psrr": [plots.psrr],
         "loop": [functools.partial(plots.loop, name) for name in LOOPS],
         "startup": [plots.startup],
+        "overshoot": [plots.overshoot],
         "supply_step": [plots.supply_step],
         "mismatch": [plots.mismatch_histograms],
         "layout": [plots.layout],

@@ -75,10 +75,12 @@ proc line {} {
 }
 
 proc rejection {} {
-    lassign [lindex [table psrr.dat 3 1] 0] at1k at100k va
+    lassign [lindex [table psrr.dat 5 1] 0] at1k at100k va vtemp1k vtemp100k
     checkConducting $va
     puts [format "psrr_1k_db = %.3f" $at1k]
     puts [format "psrr_100k_db = %.3f" $at100k]
+    puts [format "vtemp_psrr_1k_db = %.3f" $vtemp1k]
+    puts [format "vtemp_psrr_100k_db = %.3f" $vtemp100k]
 }
 
 proc current {} {

@@ -168,7 +168,9 @@ test post-psrr-known {both frequencies as the bench wrote them} -body {
     lassign [post psrr psrr_known] code output
     list $code $output
 } -result {0 {psrr_1k_db = 57.400
-psrr_100k_db = 17.300}}
+psrr_100k_db = 17.300
+vtemp_psrr_1k_db = 61.200
+vtemp_psrr_100k_db = 23.900}}
 
 test post-idd-known {current as the bench wrote it} -body {
     lassign [post idd idd_known] code output
