@@ -269,9 +269,15 @@ gives R2 the unit count of R3; the model's box TC row fails with it.
 ## Commands
 
 ```
+make sim        # the whole reference at typical: VREF, VTEMP, supply current, box TC
 make test       # netlists, layout and extraction, then the tcltest cases
 make signoff    # signoff run signoff/kragap.toml
 ```
+
+`make sim` builds the netlists and the extracted core, then runs the op, idd
+and temp benches at tt through `signoff sim` (about 3 minutes on one core
+each), as the sign-off runs them, into build/sim/. It needs the kit under
+$PDK_ROOT, ngspice, xschem, Magic and signoff, as CI installs them.
 
 | target | what it does |
 |---|---|
@@ -280,7 +286,7 @@ make signoff    # signoff run signoff/kragap.toml
 | `make extracted` | signoff's extraction of the core with selft=0 restored |
 | `make layout-rules` | LU.b and wide-metal spacing on the built core |
 | `make layout-picture` | doc/kragap_core_layout.png |
-| `make sim` | op, idd and temp at typical by hand, schematic core |
+| `make sim` | op, idd and temp at typical through `signoff sim`, extracted core, in build/sim/ |
 | `make mismatch-cold` | the 50 seeds of vref_tc_mismatch over the whole sweep, with build/mismatch_cold/summary.txt and samples.csv |
 | `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
 | `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
@@ -290,8 +296,9 @@ make signoff    # signoff run signoff/kragap.toml
 | `make plots` | the datasheet plots in doc/plots/ from a signoff run's tables (PLOTS_RUN, by default that of `make signoff`), the mismatch samples and the ratio table, with /usr/bin/python3 and Debian's python3-matplotlib |
 
 CI runs `.ci/run`: it installs its packages, builds the netlists, the layout
-and the extraction, measures the layout rules, runs `make test` and then
-`signoff run` on every configuration in signoff/, and prints signoff/pending.
+and the extraction, measures the layout rules, runs `make test` and `make
+sim`, then `signoff run` on every configuration in signoff/, and prints
+signoff/pending.
 
 | configuration | what it signs off |
 |---|---|
