@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise model ratio plots clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise drive model ratio plots clean
 
 all: netlist
 
@@ -124,6 +124,15 @@ noise: netlist extracted
 		"signoff sim datasheet/datasheet.toml noise --corner $(NOISE_CORNERS) $(RUN_NAME); $${views:-signoff named no views}" \
 		> build/noise/summary.txt || { rm -f build/noise/summary.txt; exit 1; }
 	@cat build/noise/summary.txt
+
+# each follower's output current at 1 mV from its unloaded value, at the three corners,
+# outside CI
+drive: netlist
+	@rm -rf build/drive && mkdir -p build/drive
+	@$(RUN_START); \
+	signoff sim datasheet/datasheet.toml drive --corner tt,slow_cold,fast_hot --out build/drive/runs > build/drive/signoff.log 2>&1; \
+	status=$$?; echo "signoff sim datasheet/datasheet.toml drive $(RUN_NAME), exited with $$status" >> build/drive/signoff.log; \
+	cat build/drive/signoff.log; exit $$status
 
 # the real-number model fitted to block runs at typical and compared with the transistors
 model: netlist extracted
