@@ -114,10 +114,19 @@ the operating point at the same corner and final supply. A record that
 ends outside 1% of it reads as its own length past t0, at least 62 us, so it
 fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
-state (doc/failures.rst). The temperature sweep steps 1 C at a time from the
-corner's own temperature at reltol=1e-5, and its far end is solved again
-alone from its own power-up at that temperature; the post refuses a sweep
-that differs from it by more than 0.1 mV in VREF or VTEMP.
+state (doc/failures.rst). At 120 and 125 C Newton's method fails on the kit's
+npn13G2, and dynamic gmin or source stepping completes. Such a stepped
+operating point counts only where it holds through 1 s of transient at its
+own supply, each step a Newton solve from the last state, with VREF, VTEMP,
+VA and VB within 1 uV; every post refuses one that moves more. The
+temperature sweep steps 1 C at a time at reltol=1e-5 from the corner's
+temperature or 100 C, whichever is lower, because a sweep that starts from a
+stepped point drifts from the circuit's own solutions; its post refuses a
+sweep whose first point needed stepping. The ends that the sweep does not
+start from (-40 and 125 C) are solved again alone from their own power-up,
+and the post refuses a sweep that differs from them by more than 0.1 mV in
+VREF or VTEMP. Every deck runs with ngspice's junction gmin of 1e-12 S and
+the same stepping limit (itl2=200).
 
 ### Load range
 
