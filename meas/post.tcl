@@ -31,10 +31,14 @@ proc operating {} {
     puts [format "vtemp_v = %.6f" $vtemp]
 }
 
-# The sweep's first point must converge by Newton's method: a sweep that starts
-# from a stepped point drifts from the circuit's own solutions.
+# The sweep's first point, solved alone as the sweep solves it (first.log), must
+# converge by Newton's method: a sweep that starts from a stepped point drifts from
+# the circuit's own solutions. A later point near 125 C may need stepping; the
+# sweep's hot end is held against the point solved alone.
 proc temperature {} {
-    if {[steppedLog [file join [folder] run.log]]} {
+    set first [file join [folder] first.log]
+    checkLog $first
+    if {[steppedLog $first]} {
         error "the sweep's first point needed gmin or source stepping"
     }
     set rows [sweep temp.dat 4]

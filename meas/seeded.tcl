@@ -228,31 +228,44 @@ proc holdDeck {deck name} {
     return $lines
 }
 
-# The largest move of the judged nodes over the hold goes to NAME.newton.dat for
-# post.tcl to judge; the operating point itself, the hold's first row, is returned.
-proc holdResult {name} {
+# the largest move of a judged node in ROWS of a hold from REFERENCE, with the node
+proc largestMove {rows reference} {
     global judged
-    set rows [::kragap::meas::readTable $name.hold.dat [expr {[llength $judged] + 1}]]
-    set first [lrange [lindex $rows 0] 1 end]
-    set last [lrange [lindex $rows end] 1 end]
     set largest 0.0
     set where ""
-    foreach node $judged start $first end $last {
-        set move [expr {abs($end - $start)}]
-        if {$move >= $largest} {
-            set largest $move
-            set where v($node)
+    foreach row $rows {
+        foreach node $judged base $reference value [lrange $row 1 end] {
+            set move [expr {abs($value - $base)}]
+            if {$move >= $largest} {
+                set largest $move
+                set where v($node)
+            }
         }
     }
-    spit $name.newton.dat "$largest $where\n"
-    return $first
+    return [list $largest $where]
 }
 
-# a deck's operating point held, after the deck itself needed stepping
+# From a stepped point the first Newton solve of the hold can move the judged nodes
+# by microvolts: the closed loop's matrix is ill-conditioned, so a point that passes
+# ngspice's convergence test can still sit off the solution. After that solve they
+# stay. The result is the point before it with the largest move of the hold from
+# it, and the held state at the end with the largest move of the later steps.
+proc holdResult {name} {
+    global judged
+    set rows [::kragap::meas::readTable $name.hold.dat [expr {[llength $judged] + 1}] 3]
+    set start [lrange [lindex $rows 0] 1 end]
+    set held [lrange [lindex $rows end] 1 end]
+    return [list $start [largestMove [lrange $rows 1 end] $start] $held [largestMove [lrange $rows 2 end] $held]]
+}
+
+# A deck's operating point held, after the deck itself needed stepping. Its figures
+# rest on that point, so the move from it goes to NAME.newton.dat for post.tcl to
+# judge.
 proc newtonCheck {deck name} {
     spit $name.newton.sp [join [holdDeck $deck $name] \n]\n
     ngspice $name.newton.sp $name.newton.log
-    holdResult $name
+    lassign [holdResult $name] start move
+    spit $name.newton.dat "$move\n"
 }
 
 # Temperatures at which a sweep's points are solved again alone, each from its own
@@ -303,8 +316,23 @@ if {[catch {
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
     runAttempts $deck run
-    if {[::kragap::meas::steppedLog run.log] && ![dict exists $alone $bench]} {
+    if {[dict exists $alone $bench]} {
+        # the sweep's first point alone, as the sweep solves it: where it needed
+        # stepping, post.tcl refuses the sweep
+        set first [benchDeck $bench $seedHeader $netlist $fixtureText seed_nodeset.spice]
+        set first [lrange $first 0 [lsearch -exact $first ".control"]-1]
+        spit first.sp [join [list {*}$first ".control" "set num_threads=1" "op" ".endc" ".end"] \n]\n
+        ngspice first.sp first.log
+    } elseif {[::kragap::meas::steppedLog run.log]} {
+        # The op bench's figures become the state that Newton's method holds, and it
+        # is judged by how far the later steps move it; every other bench's figures
+        # rest on the stepped point itself, which is judged.
         newtonCheck $deck run
+        if {$bench eq "op"} {
+            lassign [holdResult run] start move held stay
+            spit run.newton.dat "$stay\n"
+            spit op.dat "[lrange $held 0 2]\n"
+        }
     }
 
     # the op deck at each of those temperatures, with the header's .temp replaced
@@ -322,7 +350,9 @@ if {[catch {
             set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText {*}[deckSupply $opDeck]]
             spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
             runAttempts [holdDeck $opDeck $name] $name
-            lassign [holdResult $name] vref vtemp va
+            lassign [holdResult $name] start move held stay
+            spit $name.newton.dat "$stay\n"
+            lassign $held vref vtemp va
             lappend points "$temperature $vref $vtemp $va"
         }
         spit temp_alone.dat [join $points \n]\n

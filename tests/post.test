@@ -127,6 +127,17 @@ test post-temp-stepped-start {a sweep whose first point needed stepping is refus
     list $code [string match {*first point needed gmin or source stepping*} $output]
 } -result {1 1}
 
+test post-temp-stepped-later {a sweep stepped near its hot end, its first point by Newton's method, gives its figures} -body {
+    lassign [post temp temp_stepped_later] code output
+    list $code $output
+} -result {0 {vref_tc_ppm = 60.3045
+vtemp_nonlin_pct = 0.08876}}
+
+test post-temp-first-missing {a sweep whose first point was not solved alone fails} -body {
+    lassign [post temp temp_first_missing] code output
+    list $code [string match {*no simulator log*first.log*} $output]
+} -result {1 1}
+
 test post-temp-alone-held {a stepped 125 C point that Newton's method holds gives the figures of the plain one} -body {
     lassign [post temp temp_alone_held] code output
     list $code $output
