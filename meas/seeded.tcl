@@ -172,7 +172,8 @@ proc nodesetLines {seeded} {
     return $lines
 }
 
-# the deck run with each setting in turn until its operating point holds
+# the deck run with each setting in turn until its operating point holds; the
+# setting that held is returned
 proc runAttempts {deck name} {
     global attempts
     foreach attempt $attempts {
@@ -184,7 +185,7 @@ proc runAttempts {deck name} {
         set control [lsearch -exact $lines ".control"]
         spit $name.sp [join [linsert $lines $control $settings] \n]\n
         if {![catch {ngspice $name.sp $name.log} message]} {
-            return
+            return $settings
         }
         if {[string first "fell back" $message] < 0 || $attempt eq [lindex $attempts end]} {
             error $message
@@ -315,13 +316,13 @@ if {[catch {
         }
     }
     spit seed_nodeset.spice [join $nodesets \n]\n
-    runAttempts $deck run
+    set settings [runAttempts $deck run]
     if {[dict exists $alone $bench]} {
         # the sweep's first point alone, as the sweep solves it: where it needed
         # stepping, post.tcl refuses the sweep
         set first [benchDeck $bench $seedHeader $netlist $fixtureText seed_nodeset.spice]
         set first [lrange $first 0 [lsearch -exact $first ".control"]-1]
-        spit first.sp [join [list {*}$first ".control" "set num_threads=1" "op" ".endc" ".end"] \n]\n
+        spit first.sp [join [list {*}$first $settings ".control" "set num_threads=1" "op" ".endc" ".end"] \n]\n
         ngspice first.sp first.log
     } elseif {[::kragap::meas::steppedLog run.log]} {
         # The op bench's figures become the state that Newton's method holds, and it
