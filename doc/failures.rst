@@ -692,3 +692,30 @@ nanoamperes in all, not 36 pA, and the core's 5 uA branches feel it.
 run converged (op, temp, start-up, brown-out and loop at the three corners),
 and the fixture's comment gives the shift. The stepping's iteration limit
 (itl2=200, once set only in the loop deck) is now in the fixture as well.
+
+Stepped points at 125 C sat microvolts off the solution
+--------------------------------------------------------
+*Seen:* the temperature bench's 50 samples at slow_cold (``signoff sim
+signoff/kragap.toml temp --corner slow_cold --samples 50`` on 130bc1b with
+the points solved alone held as above): in samples 15, 16, 20 and 45 the
+point at 125 C, reached by stepping, moved by 7.2, 7.0, 5.2 and 5.1 uV in
+VREF or VTEMP under Newton's method, and the post refused them. In five
+other samples (1, 24, 33, 40 and 42) the post refused the sweep because
+its log showed stepping, which it had taken for the first point's.
+
+*Cause:* in sample 15 the first Newton solve of the hold moved VTEMP by
+7.2 uV and every later step stayed within 1 nV, at reltol 1e-4 and 1e-6
+alike: the stepped point passed ngspice's convergence test but sat off the
+solution, because the closed loop's matrix is ill-conditioned. In sample 1
+the sweep's first point converged by Newton's method at -40 C; a point near
+the sweep's hot end needed stepping.
+
+*Fix:* the point solved alone is the state that Newton's method holds, read
+at the end of the hold, and counts where the later steps move it by 1 uV or
+less; the op bench takes its figures the same way where its operating point
+was stepped. Every other bench still judges the stepped point itself. The
+sweep's first point is solved alone, with the same node sets and solver
+setting, and judged there; a point near 125 C that needs stepping in the
+sweep is left to the comparison with the point solved alone (0.1 mV). Rerun
+by hand with signoff's environment, sample 1 gave 33.34 ppm/C and sample 20
+10.32 ppm/C, each with its 125 C point held within 2 nV.
