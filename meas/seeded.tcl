@@ -259,14 +259,11 @@ proc holdResult {name} {
     return [list $start [largestMove [lrange $rows 1 end] $start] $held [largestMove [lrange $rows 2 end] $held]]
 }
 
-# A deck's operating point held, after the deck itself needed stepping. Its figures
-# rest on that point, so the move from it goes to NAME.newton.dat for post.tcl to
-# judge.
+# a deck's operating point held, after the deck itself needed stepping
 proc newtonCheck {deck name} {
     spit $name.newton.sp [join [holdDeck $deck $name] \n]\n
     ngspice $name.newton.sp $name.newton.log
-    lassign [holdResult $name] start move
-    spit $name.newton.dat "$move\n"
+    return [holdResult $name]
 }
 
 # Temperatures at which a sweep's points are solved again alone, each from its own
@@ -325,15 +322,30 @@ if {[catch {
         spit first.sp [join [list {*}$first $settings ".control" "set num_threads=1" "op" ".endc" ".end"] \n]\n
         ngspice first.sp first.log
     } elseif {[::kragap::meas::steppedLog run.log]} {
-        # The op bench's figures become the state that Newton's method holds, and it
-        # is judged by how far the later steps move it; every other bench's figures
-        # rest on the stepped point itself, which is judged.
-        newtonCheck $deck run
-        if {$bench eq "op"} {
-            lassign [holdResult run] start move held stay
-            spit run.newton.dat "$stay\n"
-            spit op.dat "[lrange $held 0 2]\n"
+        # Where a bench reads values of its operating point, they become the state
+        # that Newton's method holds, judged by how far the later steps move it; a
+        # transient from the stepped point (idd, line) reaches that state in its
+        # first steps. An AC or noise bench linearises at the stepped point itself,
+        # which is judged.
+        lassign [newtonCheck $deck run] start move held stay
+        lassign $held vref vtemp va
+        switch -- $bench {
+            op {
+                spit op.dat "$vref $vtemp $va\n"
+            }
+            startup_fast - startup_slow - brownout {
+                set reference [string trim [slurp settle_ref.dat]]
+                spit settle_ref.dat "[lrange $reference 0 2] $vref $va $vtemp\n"
+            }
+            supply_step {
+                set reference [string trim [slurp step_ref.dat]]
+                spit step_ref.dat "[lrange $reference 0 1] $vref $va\n"
+            }
+            psrr - loop - noise {
+                set stay $move
+            }
         }
+        spit run.newton.dat "$stay\n"
     }
 
     # the op deck at each of those temperatures, with the header's .temp replaced
