@@ -654,17 +654,12 @@ that is not a solution.
 
 *Fix:* the sweep starts at the corner's temperature or 100 C, whichever is
 lower, where Newton's method converges, and steps to -40 and to 125 C. The
-ends that the sweep does not start from are solved again alone. A stepped
-operating point is then held for 1 s of transient at its own supply, each
-step a Newton solve from the last state, and counts only where VREF, VTEMP,
-VA and VB stay within 1 uV (meas/seeded.tcl writes the move, post.tcl judges
-it). The temperature post refuses a sweep whose log shows stepping. At
-fast_hot the sweep now starts at 100 C with no stepping, and the 125 C point,
-reached by dynamic gmin stepping, stayed within 14 nV on every node of the
-whole reference (``signoff sim signoff/kragap.toml temp --corner fast_hot
---samples 0`` on 69f15ec with these changes: box TC 15.43 ppm/C, as before).
-With a junction gmin of 1e-11 S the 125 C point at slow_cold did not hold: a
-node of the VREF follower moved 137 uV (the next note).
+ends that the sweep does not start from are solved again alone, and a
+stepped operating point counts only where Newton's method holds it (the note
+"A held transient is no check of a stepped operating point" below). At
+fast_hot the sweep now starts at 100 C with no stepping (``signoff sim
+signoff/kragap.toml temp --corner fast_hot --samples 0`` on 69f15ec with
+these changes: box TC 15.43 ppm/C, as before).
 
 Junction gmin of 1e-11 S shifted the outputs
 --------------------------------------------
@@ -693,29 +688,33 @@ run converged (op, temp, start-up, brown-out and loop at the three corners),
 and the fixture's comment gives the shift. The stepping's iteration limit
 (itl2=200, once set only in the loop deck) is now in the fixture as well.
 
-Stepped points at 125 C sat microvolts off the solution
---------------------------------------------------------
-*Seen:* the temperature bench's 50 samples at slow_cold (``signoff sim
-signoff/kragap.toml temp --corner slow_cold --samples 50`` on 130bc1b with
-the points solved alone held as above): in samples 15, 16, 20 and 45 the
-point at 125 C, reached by stepping, moved by 7.2, 7.0, 5.2 and 5.1 uV in
-VREF or VTEMP under Newton's method, and the post refused them. In five
-other samples (1, 24, 33, 40 and 42) the post refused the sweep because
-its log showed stepping, which it had taken for the first point's.
+A held transient is no check of a stepped operating point
+---------------------------------------------------------
+*Seen:* the first check of a stepped operating point held it for 1 s of
+transient at its supply and judged how far VREF, VTEMP, VA and VB moved. In
+the temperature bench's 50 samples at slow_cold (``signoff sim
+signoff/kragap.toml temp --corner slow_cold --samples 50`` on 130bc1b) the
+125 C point of samples 15, 16, 20 and 45 moved by 7.2, 7.0, 5.2 and 5.1 uV
+and was refused; in five other samples (1, 24, 33, 40 and 42) the post
+refused the sweep because its log showed stepping, which it had taken for the
+first point's. With the error amplifier and followers of this change merged,
+the PSRR and loop decks at fast_hot moved by 5.3 and 2.8 uV.
 
-*Cause:* in sample 15 the first Newton solve of the hold moved VTEMP by
-7.2 uV and every later step stayed within 1 nV, at reltol 1e-4 and 1e-6
-alike: the stepped point passed ngspice's convergence test but sat off the
-solution, because the closed loop's matrix is ill-conditioned. In sample 1
-the sweep's first point converged by Newton's method at -40 C; a point near
-the sweep's hot end needed stepping.
+*Cause:* in sample 15 the first transient step moved VTEMP by 7.2 uV and
+every later step stayed within 1 nV, at reltol 1e-4 and 1e-6 alike, so the
+transient's steady state is not the DC solution to the microvolt. A DC sweep
+in temperature from 100 to 125 C, each point by Newton's method from the
+last, met the stepped operating point within 0.08 uV in sample 15 and within
+0.17 uV in the PSRR deck at fast_hot: the stepped points were the circuit's
+own. In sample 1 the sweep's first point converged by Newton's method at
+-40 C, and a point near the sweep's hot end needed stepping.
 
-*Fix:* the point solved alone is the state that Newton's method holds, read
-at the end of the hold, and counts where the later steps move it by 1 uV or
-less; the op bench takes its figures the same way where its operating point
-was stepped. Every other bench still judges the stepped point itself. The
-sweep's first point is solved alone, with the same node sets and solver
-setting, and judged there; a point near 125 C that needs stepping in the
-sweep is left to the comparison with the point solved alone (0.1 mV). Rerun
-by hand with signoff's environment, sample 1 gave 33.34 ppm/C and sample 20
-10.32 ppm/C, each with its 125 C point held within 2 nV.
+*Fix:* the check is a DC continuation: the bench's circuit at its supply's DC
+value with a two-point sweep of a source that drives only a resistor, so the
+second point is the same circuit solved by Newton's method from every node
+of the first, device-internal nodes included. The point counts where the
+second point needs no stepping and VREF, VTEMP, VA and VB move by 1 uV or
+less. The points solved alone are run as such a check, so they need no second
+run. The sweep's first point is solved alone, with the same node sets and
+solver setting, and judged there; a point near 125 C that needs stepping in
+the sweep is left to the comparison with the point solved alone (0.1 mV).

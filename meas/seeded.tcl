@@ -206,13 +206,16 @@ proc headerAt {header temperature name} {
 
 # A stepped operating point counts only where Newton's method, started from every
 # node voltage of it (device-internal nodes too), stays on it. ngspice takes no node
-# set on an internal node, so the deck's operating point is held for 1 s of transient
-# at the supply's DC value: every step is a Newton solve from the last state, and
-# the long steps make it the DC problem. The hold deck writes the outputs and the
-# core loop's inputs at every step into NAME.hold.dat.
+# set on an internal node, so the check deck is the bench's circuit at its supply's
+# DC value with a two-point DC sweep of a source that drives only a resistor: its
+# first point is the bench's operating point, its second the same circuit solved by
+# Newton's method from the first. The outputs and the core loop's inputs at both
+# points go to NAME.check.dat. A transient is no such check: held for 1 s, the
+# reference settled 3 to 7 uV away from the DC solution, which a DC sweep in
+# temperature from 100 C met within 0.2 uV (doc/failures.rst).
 set judged {vref vtemp xdut.va xdut.vb}
 
-proc holdDeck {deck name} {
+proc checkDeck {deck name} {
     global judged
     set control [lsearch -exact $deck ".control"]
     lassign [deckSupply $deck] supply
@@ -224,46 +227,44 @@ proc holdDeck {deck name} {
         lappend lines $line
     }
     set vectors [lmap node $judged {string cat v( $node )}]
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
-        "tran 0.25 1 0 0.25" "wrdata $name.hold.dat [join $vectors]" ".endc" ".end"
+    lappend lines "vnewton newton 0 0" "rnewton newton 0 1k" \
+        ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
+        "dc vnewton 0 1n 1n" "wrdata $name.check.dat [join $vectors]" ".endc" ".end"
     return $lines
 }
 
-# the largest move of a judged node in ROWS of a hold from REFERENCE, with the node
-proc largestMove {rows reference} {
+# The operating point (the first point) and the largest move of a judged node to
+# the second, with the node. Where the second point needed stepping too, Newton's
+# method did not hold the first, and the check fails.
+proc checkResult {name log} {
     global judged
+    set completed [regexp -all -nocase {stepping completed} [slurp $log]]
+    if {$completed > 1} {
+        error "$log: Newton's method did not converge from the stepped operating point"
+    }
+    set rows [::kragap::meas::readTable $name.check.dat [expr {[llength $judged] + 1}]]
+    if {[llength $rows] != 2} {
+        error "$name.check.dat: [llength $rows] points, not 2"
+    }
+    lassign $rows first second
     set largest 0.0
     set where ""
-    foreach row $rows {
-        foreach node $judged base $reference value [lrange $row 1 end] {
-            set move [expr {abs($value - $base)}]
-            if {$move >= $largest} {
-                set largest $move
-                set where v($node)
-            }
+    foreach node $judged base [lrange $first 1 end] value [lrange $second 1 end] {
+        set move [expr {abs($value - $base)}]
+        if {$move >= $largest} {
+            set largest $move
+            set where v($node)
         }
     }
-    return [list $largest $where]
+    spit $name.newton.dat "$largest $where\n"
+    return [lrange $first 1 end]
 }
 
-# From a stepped point the first Newton solve of the hold can move the judged nodes
-# by microvolts: the closed loop's matrix is ill-conditioned, so a point that passes
-# ngspice's convergence test can still sit off the solution. After that solve they
-# stay. The result is the point before it with the largest move of the hold from
-# it, and the held state at the end with the largest move of the later steps.
-proc holdResult {name} {
-    global judged
-    set rows [::kragap::meas::readTable $name.hold.dat [expr {[llength $judged] + 1}] 3]
-    set start [lrange [lindex $rows 0] 1 end]
-    set held [lrange [lindex $rows end] 1 end]
-    return [list $start [largestMove [lrange $rows 1 end] $start] $held [largestMove [lrange $rows 2 end] $held]]
-}
-
-# a deck's operating point held, after the deck itself needed stepping
+# a deck's operating point checked, after the deck itself needed stepping
 proc newtonCheck {deck name} {
-    spit $name.newton.sp [join [holdDeck $deck $name] \n]\n
+    spit $name.newton.sp [join [checkDeck $deck $name] \n]\n
     ngspice $name.newton.sp $name.newton.log
-    return [holdResult $name]
+    checkResult $name $name.newton.log
 }
 
 # Temperatures at which a sweep's points are solved again alone, each from its own
@@ -322,30 +323,7 @@ if {[catch {
         spit first.sp [join [list {*}$first $settings ".control" "set num_threads=1" "op" ".endc" ".end"] \n]\n
         ngspice first.sp first.log
     } elseif {[::kragap::meas::steppedLog run.log]} {
-        # Where a bench reads values of its operating point, they become the state
-        # that Newton's method holds, judged by how far the later steps move it; a
-        # transient from the stepped point (idd, line) reaches that state in its
-        # first steps. An AC or noise bench linearises at the stepped point itself,
-        # which is judged.
-        lassign [newtonCheck $deck run] start move held stay
-        lassign $held vref vtemp va
-        switch -- $bench {
-            op {
-                spit op.dat "$vref $vtemp $va\n"
-            }
-            startup_fast - startup_slow - brownout {
-                set reference [string trim [slurp settle_ref.dat]]
-                spit settle_ref.dat "[lrange $reference 0 2] $vref $va $vtemp\n"
-            }
-            supply_step {
-                set reference [string trim [slurp step_ref.dat]]
-                spit step_ref.dat "[lrange $reference 0 1] $vref $va\n"
-            }
-            psrr - loop - noise {
-                set stay $move
-            }
-        }
-        spit run.newton.dat "$stay\n"
+        newtonCheck $deck run
     }
 
     # the op deck at each of those temperatures, with the header's .temp replaced
@@ -357,15 +335,13 @@ if {[catch {
             }
             set name alone_$temperature
             headerAt $header $temperature $name.header.spice
-            # the op deck's circuit, its operating point held as the check above
-            # holds it, so that a stepped point needs no second run
+            # the op deck's circuit as the check deck above, so that a stepped
+            # point needs no second run
             set opDeck [benchDeck op $name.header.spice $netlist $fixtureText $name.nodeset.spice]
             set seededAlone [seed ${name}_seed $name.header.spice $netlist $fixtureText {*}[deckSupply $opDeck]]
             spit $name.nodeset.spice [join [nodesetLines $seededAlone] \n]\n
-            runAttempts [holdDeck $opDeck $name] $name
-            lassign [holdResult $name] start move held stay
-            spit $name.newton.dat "$stay\n"
-            lassign $held vref vtemp va
+            runAttempts [checkDeck $opDeck $name] $name
+            lassign [checkResult $name $name.log] vref vtemp va
             lappend points "$temperature $vref $vtemp $va"
         }
         spit temp_alone.dat [join $points \n]\n

@@ -116,9 +116,11 @@ fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
 state (doc/failures.rst). At 120 and 125 C Newton's method fails on the kit's
 npn13G2, and dynamic gmin or source stepping completes. Such a stepped
-operating point counts only where it holds through 1 s of transient at its
-own supply, each step a Newton solve from the last state, with VREF, VTEMP,
-VA and VB within 1 uV; every post refuses one that moves more. The
+operating point counts only where Newton's method, started from every node of
+it, stays on it: the bench's circuit is solved again as a two-point DC sweep
+of a source that drives only a resistor, and the second point must need no
+stepping and move VREF, VTEMP, VA and VB by 1 uV or less; every post refuses
+one that moves more. The
 temperature sweep steps 1 C at a time at reltol=1e-5 from the corner's
 temperature or 100 C, whichever is lower, because a sweep that starts from a
 stepped point drifts from the circuit's own solutions; its post refuses a
