@@ -656,40 +656,8 @@ that is not a solution.
 lower, where Newton's method converges, and steps to -40 and to 125 C. The
 ends that the sweep does not start from are solved again alone, and a
 stepped operating point counts only where Newton's method holds it (the note
-"A held transient is no check of a stepped operating point" below). At
-fast_hot the sweep now starts at 100 C with no stepping (``signoff sim
-signoff/kragap.toml temp --corner fast_hot --samples 0`` on 69f15ec with
-these changes: box TC 15.43 ppm/C, as before).
-
-Junction gmin of 1e-11 S shifted the outputs
---------------------------------------------
-*Seen:* the fixture set a junction gmin of 1e-11 S and said that at most
-36 pA flowed through it. The temperature bench with 1e-11 against 1e-12 S
-(``signoff sim signoff/kragap.toml temp --samples 0`` at each corner, the
-sweep's points at its ends):
-
-======================  ============  ============  ============
-shift, 1e-11 S against   tt            slow_cold     fast_hot
-1e-12 S
-======================  ============  ============  ============
-VREF at -40 C            +0.127 mV     +0.140 mV     +0.115 mV
-VTEMP at -40 C           +0.149 mV     +0.166 mV     +0.131 mV
-VREF at 125 C            +0.075 mV     +0.084 mV     +0.068 mV
-VTEMP at 125 C           +0.084 mV     +0.095 mV     +0.074 mV
-box TC (ppm/C)           7.61 / 7.44   17.18 / 17.51 15.43 / 15.23
-======================  ============  ============  ============
-
-*Cause:* the junction gmin sits across every junction of each of the 306
-npn13G2 units and of every MOS device, so with 1e-11 S it carries tens of
-nanoamperes in all, not 36 pA, and the core's 5 uA branches feel it.
-
-*Fix:* every deck runs at ngspice's 1e-12 S, with which every bench that was
-run converged (op, temp, start-up, brown-out and loop at the three corners),
-and the fixture's comment gives the shift. The stepping's iteration limit
-(itl2=200, once set only in the loop deck) is now in the fixture as well.
-
-A held transient is no check of a stepped operating point
----------------------------------------------------------
+"Stepped points at 125 C are open by microvolts
+-----------------------------------------------
 *Seen:* the first check of a stepped operating point held it for 1 s of
 transient at its supply and judged how far VREF, VTEMP, VA and VB moved. In
 the temperature bench's 50 samples at slow_cold (``signoff sim
@@ -700,21 +668,28 @@ refused the sweep because its log showed stepping, which it had taken for the
 first point's. With the error amplifier and followers of this change merged,
 the PSRR and loop decks at fast_hot moved by 5.3 and 2.8 uV.
 
-*Cause:* in sample 15 the first transient step moved VTEMP by 7.2 uV and
-every later step stayed within 1 nV, at reltol 1e-4 and 1e-6 alike, so the
-transient's steady state is not the DC solution to the microvolt. A DC sweep
-in temperature from 100 to 125 C, each point by Newton's method from the
-last, met the stepped operating point within 0.08 uV in sample 15 and within
-0.17 uV in the PSRR deck at fast_hot: the stepped points were the circuit's
-own. In sample 1 the sweep's first point converged by Newton's method at
--40 C, and a point near the sweep's hot end needed stepping.
+*Cause, as far as found:* in sample 15 the first transient step moved VTEMP
+by 7.2 uV and every later step stayed within 1 nV, at reltol 1e-4 and 1e-6
+alike. A DC continuation from the stepped point (a sweep of a source that
+drives only a resistor) takes the same 5.4 uV step at fast_hot, PG moving
+10 uV, and then stays; a DC sweep in temperature from 100 to 125 C, each
+point by Newton's method from the last, lands instead within 0.2 uV of the
+stepped point (0.08 uV in sample 15). Both states pass ngspice's convergence
+test at reltol 1e-6, so the solution at 125 C is open by a few microvolts
+depending on the path, as Newton's method itself fails there on the kit's
+npn13G2 (the note above). In sample 1 the sweep's first point converged by
+Newton's method at -40 C, and a point near the sweep's hot end needed
+stepping.
 
-*Fix:* the check is a DC continuation: the bench's circuit at its supply's DC
-value with a two-point sweep of a source that drives only a resistor, so the
-second point is the same circuit solved by Newton's method from every node
-of the first, device-internal nodes included. The point counts where the
-second point needs no stepping and VREF, VTEMP, VA and VB move by 1 uV or
-less. The points solved alone are run as such a check, so they need no second
-run. The sweep's first point is solved alone, with the same node sets and
-solver setting, and judged there; a point near 125 C that needs stepping in
-the sweep is left to the comparison with the point solved alone (0.1 mV).
+*Fix:* the check is a DC continuation of three points: the stepped point,
+then the circuit solved twice more by Newton's method, each from every node
+of the point before. The second point counts where the third needs no
+stepping and stays within 1 uV of it in VREF, VTEMP, VA and VB; benches that
+read values of the operating point (op, start-up, brown-out and supply-step
+references, and the points solved alone) take them from it. The PSRR and
+loop decks linearise at the stepped point itself, which ngspice gives no way
+to replace, and the move from it to the point that counts is kept in the
+run folder (run.stepped.dat). The sweep's first point is solved alone, with
+the same node sets and solver setting, and judged there; a point near 125 C
+that needs stepping in the sweep is left to the comparison with the point
+solved alone (0.1 mV).

@@ -115,12 +115,15 @@ ends outside 1% of it reads as its own length past t0, at least 62 us, so it
 fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
 state (doc/failures.rst). At 120 and 125 C Newton's method fails on the kit's
-npn13G2, and dynamic gmin or source stepping completes. Such a stepped
-operating point counts only where Newton's method, started from every node of
-it, stays on it: the bench's circuit is solved again as a two-point DC sweep
-of a source that drives only a resistor, and the second point must need no
-stepping and move VREF, VTEMP, VA and VB by 1 uV or less; every post refuses
-one that moves more. The
+npn13G2, and dynamic gmin or source stepping completes. The bench's circuit
+is then solved again as a three-point DC sweep of a source that drives only a
+resistor, each point by Newton's method from every node of the point before.
+From the stepped point the first solve moves VTEMP by 3 to 7 uV at 125 C, and
+the next stays: the kit's npn13G2 leaves the solution open by microvolts
+there (doc/failures.rst). The second point counts where the third needs no
+stepping and stays within 1 uV of it in VREF, VTEMP, VA and VB, and every post
+refuses one that moves more; benches that read operating-point values take
+them from it, while the PSRR and loop decks linearise at the stepped point. The
 temperature sweep steps 1 C at a time at reltol=1e-5 from the corner's
 temperature or 100 C, whichever is lower, because a sweep that starts from a
 stepped point drifts from the circuit's own solutions; its post refuses a
