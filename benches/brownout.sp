@@ -10,6 +10,8 @@ kragap recovery from a supply brown-out
 .param trecord=63u
 .options method=gear reltol=1e-4
 .csparam trise={tdrop + tedge + tlow}
+.param tmax=20n
+.csparam tmax={tmax}
 .csparam tstop={tdrop + 2 * tedge + tlow + trecord}
 .csparam tedge={tedge}
 .csparam vdd_final={vdd}
@@ -21,7 +23,8 @@ vsupply supply 0 dc {vdd} pwl(0 {vdd} {tdrop} {vdd} {tdrop + tedge} 0 {tdrop + t
 * meas/post.tcl brownout reads settle.dat and settle_ref.dat as for the ramp benches,
 * and in backflow.dat the supply source's current, positive where the part drives
 * current back into the collapsing supply (a reservoir on VREF through the
-* pull-up's drain-to-well junction)
+* pull-up's drain-to-well junction). The record runs trecord past the supply's
+* return, in steps of at most tmax.
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,7 +35,7 @@ let vref_op = v(vref)
 let va_op = v(xdut.va)
 let vtemp_op = v(vtemp)
 echo "$&trise $&tedge $&vdd_final $&vref_op $&va_op $&vtemp_op" > settle_ref.dat
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 $&tmax
 wrdata settle.dat v(vref) v(vtemp)
 wrdata backflow.dat i(vsupply)
 .endc

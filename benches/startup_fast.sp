@@ -8,6 +8,8 @@ kragap start-up, 10 us supply ramp
 .options method=gear reltol=1e-4
 .param trecord=140u
 .csparam tramp={tramp}
+.param tmax=50n
+.csparam tmax={tmax}
 .csparam tstop={tramp + trecord}
 .csparam vdd_final={vdd}
 
@@ -17,7 +19,8 @@ vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * meas/post.tcl startup reads settle.dat (VREF and VTEMP) and, in settle_ref.dat,
 * the start and length of the ramp, the final supply, and VREF, VA and VTEMP at the
-* operating point. The record runs trecord past the end of the ramp.
+* operating point. The record runs trecord past the end of the ramp, in steps of
+* at most tmax (a reservoir on VREF needs milliseconds, with longer steps).
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +31,7 @@ let vref_op = v(vref)
 let va_op = v(xdut.va)
 let vtemp_op = v(vtemp)
 echo "0 $&tramp $&vdd_final $&vref_op $&va_op $&vtemp_op" > settle_ref.dat
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 $&tmax
 wrdata settle.dat v(vref) v(vtemp)
 .endc
 .end
