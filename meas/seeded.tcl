@@ -270,10 +270,11 @@ proc checkResult {name log} {
     return $counted
 }
 
-# a deck's operating point checked, after the deck itself needed stepping
+# A deck's operating point checked, after the deck itself needed stepping. The
+# check deck's extra source changes the matrix, so its operating point can fall back
+# where the deck's did not, and it takes the solver settings in turn as well.
 proc newtonCheck {deck name} {
-    spit $name.newton.sp [join [checkDeck $deck $name] \n]\n
-    ngspice $name.newton.sp $name.newton.log
+    runAttempts [checkDeck $deck $name] $name.newton
     return [checkResult $name $name.newton.log]
 }
 
