@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise drive model ratio plots clean
+.PHONY: all netlist layout layout-rules layout-picture extracted crossings sim test signoff mismatch-cold mismatch-300 noise drive load-step model ratio plots clean
 
 all: netlist
 
@@ -133,6 +133,15 @@ drive: netlist
 	signoff sim datasheet/datasheet.toml drive --corner tt,slow_cold,fast_hot --out build/drive/runs > build/drive/signoff.log 2>&1; \
 	status=$$?; echo "signoff sim datasheet/datasheet.toml drive $(RUN_NAME), exited with $$status" >> build/drive/signoff.log; \
 	cat build/drive/signoff.log; exit $$status
+
+# VREF with a 10 nF and a 100 nF reservoir through a 10 uA load step, at the three
+# corners, outside CI
+load-step: netlist extracted
+	@rm -rf build/load_step && mkdir -p build/load_step
+	@$(RUN_START); \
+	signoff sim datasheet/datasheet.toml load_step --corner tt,slow_cold,fast_hot --out build/load_step/runs > build/load_step/signoff.log 2>&1; \
+	status=$$?; echo "signoff sim datasheet/datasheet.toml load_step $(RUN_NAME), exited with $$status" >> build/load_step/signoff.log; \
+	cat build/load_step/signoff.log; exit $$status
 
 # the real-number model fitted to block runs at typical and compared with the transistors
 model: netlist extracted

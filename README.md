@@ -304,6 +304,7 @@ $PDK_ROOT, ngspice, xschem, Magic and signoff, as CI installs them.
 | `make mismatch-cold` | the 50 seeds of vref_tc_mismatch over the whole sweep, with build/mismatch_cold/summary.txt and samples.csv |
 | `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
 | `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
+| `make load-step` | VREF with a 10 nF and a 100 nF reservoir through a 10 uA load step at the three corners, in build/load_step/ |
 | `make drive` | each follower's output current, drawn and pushed in, at 1 mV from its unloaded value, at the three corners, in build/drive/ |
 | `make model` | the model bench at tt alone: block runs, the fit, the model in Icarus and the transistors' sweep, in build/model/ |
 | `make ratio` | the converter's code 256·VTEMP/VREF from the model's record over temperature and supply, in build/ratio/ |
