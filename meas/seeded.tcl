@@ -127,9 +127,9 @@ proc deckSupply {deck} {
 
 # power-up from 0 V, 60 us with the supply ramped in 10 us to the deck's operating
 # supply; its end state on the blocks' own nets, as node voltages. The fixture's
-# .param lines give way to the header's and the deck's, but VREF keeps its 5 pF: a
-# reservoir would take milliseconds to charge, and the operating point does not
-# depend on it.
+# .param lines give way to the header's and the deck's, and RESERVOIR keeps the
+# deck's mode, but VREF gets at most 5 pF: a reservoir would take milliseconds to
+# charge, and the operating point does not depend on it.
 proc seed {name header netlist fixtureText supply params} {
     set fixed {}
     foreach line [split [slurp $header] \n] {
@@ -148,10 +148,13 @@ proc seed {name header netlist fixtureText supply params} {
             }
             set line [expr {$kept eq {} ? "" : ".param [join $kept]"}]
         }
+        if {[regexp {^cload_ref\s} $line]} {
+            set line "cload_ref vref 0 \{min(cref, 5p)\}"
+        }
         lappend fixtureLines $line
     }
     spit $name.sp [join [list "kragap power-up for the operating point's node sets" \
-        ".include $header" [cells $netlist] {*}$fixtureLines {*}$params ".param cref=5p" \
+        ".include $header" [cells $netlist] {*}$fixtureLines {*}$params \
         "vsupply supply 0 pwl(0 0 10u $supply)" \
         ".options method=gear reltol=1e-4 interp" \
         ".control" "set num_threads=1" "tran 2u 60u" "set filetype=ascii" "write $name.raw" \
