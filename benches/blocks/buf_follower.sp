@@ -1,11 +1,13 @@
-kragap followers on the real bias, each into 20 kOhm and cload
+kragap followers on the real bias, each into rload and cload
 .options method=gear reltol=1e-4
 
-* The follower's mode follows the load: RESERVOIR is tied high for 10 nF and
-* more on VREF. VTEMP keeps the fixture's 5 pF then, and its figures are left out.
+* RESERVOIR follows the load unless set apart: high for 10 nF and more on VREF.
+* VTEMP keeps the fixture's 5 pF then, and its figures are left out. rload=1T
+* stands for a converter's reference pin, which draws no DC current.
+.param rload=20k reservoir={cload > 1n ? 1 : 0}
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 1
-vreservoir reservoir 0 {cload > 1n ? vdd : 0}
+vreservoir reservoir 0 {reservoir ? vdd : 0}
 
 * bias from IPTAT, 5 uA at 27 C as the core's MPB gives it
 biptat vdd iptat i = 5u * (temper + 273.15) / 300.15
@@ -25,13 +27,13 @@ xwire_vtempi vtempi 0 cparasitic C=30f
 xbufref vdd 0 vrefi inm_ref vref nb pb reservoir kragap_buf
 vprobe_ref inm_ref vref dc 0 ac 0
 iprobe_ref 0 inm_ref dc 0 ac 0
-rload_ref vref 0 20k
+rload_ref vref 0 {rload}
 cload_ref vref 0 {cload}
 
 xbuftemp vdd 0 vtempi inm_temp vtemp nb pb kragap_buf_temp
 vprobe_temp inm_temp vtemp dc 0 ac 0
 iprobe_temp 0 inm_temp dc 0 ac 0
-rload_temp vtemp 0 20k
+rload_temp vtemp 0 {rload}
 cload_temp vtemp 0 {cload > 1n ? 5p : cload}
 
 * one-pole loop, 1 MHz crossing, wired and read as the followers: its margin
