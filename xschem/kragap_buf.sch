@@ -13,13 +13,13 @@ C {iopin.sym} -600 -400 0 0 {name=p_nb lab=NB}
 C {ipin.sym} -600 -360 0 0 {name=p_pb lab=PB}
 C {ipin.sym} -600 -320 0 0 {name=p_reservoir lab=RESERVOIR}
 T {nb is not used here, kept for the common amplifier pinout} -620 -280 0 0 0.2 0.2 {}
-T {reservoir low: 0 to 50 pF on out; high: 10 to 100 nF, both with 20 kohm} -620 -240 0 0 0.2 0.2 {}
+T {reservoir low: 0 to 50 pF on out; high: a reservoir of 10 to 100 nF, and stable down to none} -620 -240 0 0 0.2 0.2 {}
 T {pair wells on the tail, so vdd does not couple into inp; the 1.04 v input} -620 -200 0 0 0.2 0.2 {}
 T {keeps the pair saturated at ff, 125 c} -620 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MT
 l=2u
-w=12u
-ng=3
+w=24u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -31,7 +31,7 @@ N -20 -500 -40 -500 {lab=PB}
 C {lab_pin.sym} -40 -500 0 0 {name=p3 sig_type=std_logic lab=PB}
 N 20 -500 40 -500 {lab=VDD}
 C {lab_pin.sym} 40 -500 0 1 {name=p4 sig_type=std_logic lab=VDD}
-T {tail, three bias units, 15 uA} 50 -540 0 0 0.2 0.2 {}
+T {tail, six bias units, 30 uA: half through m1 and m2, half through m1s and m2s} 50 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M1
 l=2u
 w=80u
@@ -43,8 +43,8 @@ N -180 -270 -180 -250 {lab=D1}
 C {lab_pin.sym} -180 -250 3 1 {name=p5 sig_type=std_logic lab=D1}
 N -180 -330 -180 -350 {lab=TAIL}
 C {lab_pin.sym} -180 -350 1 1 {name=p6 sig_type=std_logic lab=TAIL}
-N -220 -300 -240 -300 {lab=INM}
-C {lab_pin.sym} -240 -300 0 0 {name=p7 sig_type=std_logic lab=INM}
+N -220 -300 -240 -300 {lab=G1}
+C {lab_pin.sym} -240 -300 0 0 {name=p7 sig_type=std_logic lab=G1}
 N -180 -300 -160 -300 {lab=TAIL}
 C {lab_pin.sym} -160 -300 0 1 {name=p8 sig_type=std_logic lab=TAIL}
 T {pair, 160 um2 for 0.7 mV offset} -150 -340 0 0 0.2 0.2 {}
@@ -103,8 +103,8 @@ ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 520 -90 520 -110 {lab=OUT}
-C {lab_pin.sym} 520 -110 1 1 {name=p21 sig_type=std_logic lab=OUT}
+N 520 -90 520 -110 {lab=OI}
+C {lab_pin.sym} 520 -110 1 1 {name=p21 sig_type=std_logic lab=OI}
 N 520 -30 520 -10 {lab=VSS}
 C {lab_pin.sym} 520 -10 3 1 {name=p22 sig_type=std_logic lab=VSS}
 N 480 -60 460 -60 {lab=N1}
@@ -128,22 +128,39 @@ C {lab_pin.sym} 760 -60 0 0 {name=p27 sig_type=std_logic lab=N1}
 N 820 -60 840 -60 {lab=VSS}
 C {lab_pin.sym} 840 -60 0 1 {name=p28 sig_type=std_logic lab=VSS}
 T {half of m6: takes its share of ib away from the pull-up's mirror} 850 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=MB
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -500 0 0 {name=M1S
 l=2u
-w=12u
-ng=3
+w=80u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 520 -470 520 -450 {lab=SPLIT}
+C {lab_pin.sym} 520 -450 3 1 {name=p77 sig_type=std_logic lab=SPLIT}
+N 520 -530 520 -550 {lab=TAIL}
+C {lab_pin.sym} 520 -550 1 1 {name=p78 sig_type=std_logic lab=TAIL}
+N 480 -500 460 -500 {lab=G1}
+C {lab_pin.sym} 460 -500 0 0 {name=p79 sig_type=std_logic lab=G1}
+N 520 -500 540 -500 {lab=TAIL}
+C {lab_pin.sym} 540 -500 0 1 {name=p80 sig_type=std_logic lab=TAIL}
+T {as m1, drain on split: with m2s the pair's summed current, ib} 550 -540 0 0 0.2 0.2 {}
+T {the signal halves cancel, so nothing bypasses cc; no tail current, no pull-up} 550 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=M2S
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 N 820 -470 820 -450 {lab=SPLIT}
 C {lab_pin.sym} 820 -450 3 1 {name=p29 sig_type=std_logic lab=SPLIT}
-N 820 -530 820 -550 {lab=VDD}
-C {lab_pin.sym} 820 -550 1 1 {name=p30 sig_type=std_logic lab=VDD}
-N 780 -500 760 -500 {lab=PB}
-C {lab_pin.sym} 760 -500 0 0 {name=p31 sig_type=std_logic lab=PB}
-N 820 -500 840 -500 {lab=VDD}
-C {lab_pin.sym} 840 -500 0 1 {name=p32 sig_type=std_logic lab=VDD}
-T {ib, three bias units; the pull-up carries ten times what m8 leaves of it} 850 -540 0 0 0.2 0.2 {}
+N 820 -530 820 -550 {lab=TAIL}
+C {lab_pin.sym} 820 -550 1 1 {name=p30 sig_type=std_logic lab=TAIL}
+N 780 -500 760 -500 {lab=INP}
+C {lab_pin.sym} 760 -500 0 0 {name=p31 sig_type=std_logic lab=INP}
+N 820 -500 840 -500 {lab=TAIL}
+C {lab_pin.sym} 840 -500 0 1 {name=p32 sig_type=std_logic lab=TAIL}
+T {as m2, drain on split} 850 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=M10
 l=2u
 w=4u
@@ -197,8 +214,8 @@ ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1720 -470 1720 -450 {lab=OUT}
-C {lab_pin.sym} 1720 -450 3 1 {name=p45 sig_type=std_logic lab=OUT}
+N 1720 -470 1720 -450 {lab=OI}
+C {lab_pin.sym} 1720 -450 3 1 {name=p45 sig_type=std_logic lab=OI}
 N 1720 -530 1720 -550 {lab=VDD}
 C {lab_pin.sym} 1720 -550 1 1 {name=p46 sig_type=std_logic lab=VDD}
 N 1680 -500 1660 -500 {lab=P1}
@@ -219,48 +236,17 @@ N 500 -330 500 -350 {lab=N1}
 C {lab_pin.sym} 500 -350 1 1 {name=p49 sig_type=std_logic lab=N1}
 N 500 -270 500 -250 {lab=NZ}
 C {lab_pin.sym} 500 -250 3 1 {name=p50 sig_type=std_logic lab=NZ}
-T {nulling resistor, 1 kohm with the switch} 530 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RX
-w=1u
-l=450u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-N 800 -330 800 -350 {lab=NZ}
-C {lab_pin.sym} 800 -350 1 1 {name=p51 sig_type=std_logic lab=NZ}
-N 800 -270 800 -250 {lab=NX}
-C {lab_pin.sym} 800 -250 3 1 {name=p52 sig_type=std_logic lab=NX}
-T {reservoir lag resistor, 610 kohm: with cc it sets a zero near 20 khz} 830 -340 0 0 0.2 0.2 {}
-T {under the loop's crossing at 100 nf, and with n1's own capacitance} 830 -320 0 0 0.2 0.2 {}
-T {a pole near 2 mhz above its crossing at 10 nf} 830 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MS
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 1120 -330 1120 -350 {lab=NZ}
-C {lab_pin.sym} 1120 -350 1 1 {name=p53 sig_type=std_logic lab=NZ}
-N 1120 -270 1120 -250 {lab=NX}
-C {lab_pin.sym} 1120 -250 3 1 {name=p54 sig_type=std_logic lab=NX}
-N 1080 -300 1060 -300 {lab=SHORT}
-C {lab_pin.sym} 1060 -300 0 0 {name=p55 sig_type=std_logic lab=SHORT}
-N 1120 -300 1140 -300 {lab=VSS}
-C {lab_pin.sym} 1140 -300 0 1 {name=p56 sig_type=std_logic lab=VSS}
-T {shorts rx unless reservoir is high} 1150 -340 0 0 0.2 0.2 {}
+T {nulling resistor, 1 kohm} 530 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CC
 model=cap_cmim
 w=110u
 l=110u
 m=1
 spiceprefix=X}
-N 1400 -330 1400 -350 {lab=NX}
-C {lab_pin.sym} 1400 -350 1 1 {name=p57 sig_type=std_logic lab=NX}
-N 1400 -270 1400 -250 {lab=OUT}
-C {lab_pin.sym} 1400 -250 3 1 {name=p58 sig_type=std_logic lab=OUT}
+N 1400 -330 1400 -350 {lab=NZ}
+C {lab_pin.sym} 1400 -350 1 1 {name=p57 sig_type=std_logic lab=NZ}
+N 1400 -270 1400 -250 {lab=OI}
+C {lab_pin.sym} 1400 -250 3 1 {name=p58 sig_type=std_logic lab=OI}
 T {miller cap, 18 pF: about 70 times n1's own capacitance} 1430 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -500 0 0 {name=MI1
 l=0.5u
@@ -292,7 +278,7 @@ N 1980 -300 1960 -300 {lab=RESERVOIR}
 C {lab_pin.sym} 1960 -300 0 0 {name=p65 sig_type=std_logic lab=RESERVOIR}
 N 2020 -300 2040 -300 {lab=VSS}
 C {lab_pin.sym} 2040 -300 0 1 {name=p66 sig_type=std_logic lab=VSS}
-T {mode inverter, static} 2050 -340 0 0 0.2 0.2 {}
+T {mode inverter, static: short is high unless reservoir is} 2050 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CIN
 model=cap_cmim
 w=58u
@@ -303,8 +289,8 @@ N -200 170 -200 150 {lab=INP}
 C {lab_pin.sym} -200 150 1 1 {name=p75 sig_type=std_logic lab=INP}
 N -200 230 -200 250 {lab=VSS}
 C {lab_pin.sym} -200 250 3 1 {name=p76 sig_type=std_logic lab=VSS}
-T {input shunt, 5 pF: inp is driven through r2, about 84 kohm, and without it} -170 160 0 0 0.2 0.2 {}
-T {n1 reaches inp through m2's gate-drain overlap and cost 13 deg at 10 nF} -170 180 0 0 0.2 0.2 {}
+T {input shunt, 5 pF: inp is driven through r2, about 84 kohm, and n1 reaches it} -170 160 0 0 0.2 0.2 {}
+T {through m2's gate-drain overlap} -170 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 -300 0 0 {name=CP1
 model=cparasitic
 C=20f
@@ -341,3 +327,124 @@ C {lab_pin.sym} 2300 70 1 1 {name=p73 sig_type=std_logic lab=P1}
 N 2300 150 2300 170 {lab=VSS}
 C {lab_pin.sym} 2300 170 3 1 {name=p74 sig_type=std_logic lab=VSS}
 T {pull-up gate, 60 um of wire} 2330 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=RISO
+w=2u
+l=4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 500 370 500 350 {lab=OI}
+C {lab_pin.sym} 500 350 1 1 {name=p81 sig_type=std_logic lab=OI}
+N 500 430 500 450 {lab=OUT}
+C {lab_pin.sym} 500 450 3 1 {name=p82 sig_type=std_logic lab=OUT}
+T {isolation resistor, 520 ohm: above the inner loop's crossing a reservoir of 1 nF} 530 360 0 0 0.2 0.2 {}
+T {or more looks like this resistor to oi, not like a capacitor} 530 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MSI
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 820 370 820 350 {lab=OI}
+C {lab_pin.sym} 820 350 1 1 {name=p83 sig_type=std_logic lab=OI}
+N 820 430 820 450 {lab=OUT}
+C {lab_pin.sym} 820 450 3 1 {name=p84 sig_type=std_logic lab=OUT}
+N 780 400 760 400 {lab=SHORT}
+C {lab_pin.sym} 760 400 0 0 {name=p85 sig_type=std_logic lab=SHORT}
+N 820 400 840 400 {lab=VSS}
+C {lab_pin.sym} 840 400 0 1 {name=p86 sig_type=std_logic lab=VSS}
+T {shorts riso unless reservoir is high} 850 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 400 0 0 {name=RF
+w=1u
+l=3000u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1100 370 1100 350 {lab=INM}
+C {lab_pin.sym} 1100 350 1 1 {name=p87 sig_type=std_logic lab=INM}
+N 1100 430 1100 450 {lab=G1}
+C {lab_pin.sym} 1100 450 3 1 {name=p88 sig_type=std_logic lab=G1}
+T {feedback resistor, 4 mohm: with cf, 80 us, above riso times 100 nF} 1130 360 0 0 0.2 0.2 {}
+T {so the pin's loop crosses before the pole of riso and the reservoir} 1130 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MSF
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1420 370 1420 350 {lab=INM}
+C {lab_pin.sym} 1420 350 1 1 {name=p89 sig_type=std_logic lab=INM}
+N 1420 430 1420 450 {lab=G1}
+C {lab_pin.sym} 1420 450 3 1 {name=p90 sig_type=std_logic lab=G1}
+N 1380 400 1360 400 {lab=SHORT}
+C {lab_pin.sym} 1360 400 0 0 {name=p91 sig_type=std_logic lab=SHORT}
+N 1420 400 1440 400 {lab=VSS}
+C {lab_pin.sym} 1440 400 0 1 {name=p92 sig_type=std_logic lab=VSS}
+T {shorts rf unless reservoir is high} 1450 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=CF
+model=cap_cmim
+w=118u
+l=118u
+m=1
+spiceprefix=X}
+N 1700 370 1700 350 {lab=OI}
+C {lab_pin.sym} 1700 350 1 1 {name=p93 sig_type=std_logic lab=OI}
+N 1700 430 1700 450 {lab=FG}
+C {lab_pin.sym} 1700 450 3 1 {name=p94 sig_type=std_logic lab=FG}
+T {inner feedback, 20 pF: above 2 khz m1 sees oi, not the pin} 1730 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=MCFS
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2020 370 2020 350 {lab=FG}
+C {lab_pin.sym} 2020 350 1 1 {name=p95 sig_type=std_logic lab=FG}
+N 2020 430 2020 450 {lab=G1}
+C {lab_pin.sym} 2020 450 3 1 {name=p96 sig_type=std_logic lab=G1}
+N 1980 400 1960 400 {lab=RESERVOIR}
+C {lab_pin.sym} 1960 400 0 0 {name=p97 sig_type=std_logic lab=RESERVOIR}
+N 2020 400 2040 400 {lab=VSS}
+C {lab_pin.sym} 2040 400 0 1 {name=p98 sig_type=std_logic lab=VSS}
+T {connects cf to g1 when reservoir is high} 2050 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 400 0 0 {name=MCFN
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2320 370 2320 350 {lab=FG}
+C {lab_pin.sym} 2320 350 1 1 {name=p99 sig_type=std_logic lab=FG}
+N 2320 430 2320 450 {lab=OI}
+C {lab_pin.sym} 2320 450 3 1 {name=p100 sig_type=std_logic lab=OI}
+N 2280 400 2260 400 {lab=SHORT}
+C {lab_pin.sym} 2260 400 0 0 {name=p101 sig_type=std_logic lab=SHORT}
+N 2320 400 2340 400 {lab=VSS}
+C {lab_pin.sym} 2340 400 0 1 {name=p102 sig_type=std_logic lab=VSS}
+T {otherwise holds cf's free plate on oi, so no node floats} 2350 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=CP5
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 2600 370 2600 350 {lab=OI}
+C {lab_pin.sym} 2600 350 1 1 {name=p103 sig_type=std_logic lab=OI}
+N 2600 430 2600 450 {lab=VSS}
+C {lab_pin.sym} 2600 450 3 1 {name=p104 sig_type=std_logic lab=VSS}
+T {output stage node, 60 um of wire} 2630 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CP6
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 2600 570 2600 550 {lab=G1}
+C {lab_pin.sym} 2600 550 1 1 {name=p105 sig_type=std_logic lab=G1}
+N 2600 630 2600 650 {lab=VSS}
+C {lab_pin.sym} 2600 650 3 1 {name=p106 sig_type=std_logic lab=VSS}
+T {pair gates, 60 um of wire} 2630 560 0 0 0.2 0.2 {}

@@ -18,8 +18,8 @@ T {wells on the tails would need a short, wide mirror to keep d1 low enough} -62
 T {at 0.39 v, and its mismatch would then double the offset} -620 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MT
 l=2u
-w=12u
-ng=3
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -31,7 +31,7 @@ N -20 -500 -40 -500 {lab=PB}
 C {lab_pin.sym} -40 -500 0 0 {name=p3 sig_type=std_logic lab=PB}
 N 20 -500 40 -500 {lab=VDD}
 C {lab_pin.sym} 40 -500 0 1 {name=p4 sig_type=std_logic lab=VDD}
-T {tail, three bias units, 15 uA} 50 -540 0 0 0.2 0.2 {}
+T {tail, four bias units, 20 uA: 15 uA through m1 and m2, 5 uA through m1s and m2s} 50 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M1
 l=2u
 w=80u
@@ -107,11 +107,11 @@ N 620 -470 620 -450 {lab=OUT}
 C {lab_pin.sym} 620 -450 3 1 {name=p21 sig_type=std_logic lab=OUT}
 N 620 -530 620 -550 {lab=VDD}
 C {lab_pin.sym} 620 -550 1 1 {name=p22 sig_type=std_logic lab=VDD}
-N 580 -500 560 -500 {lab=PB}
-C {lab_pin.sym} 560 -500 0 0 {name=p23 sig_type=std_logic lab=PB}
+N 580 -500 560 -500 {lab=PU}
+C {lab_pin.sym} 560 -500 0 0 {name=p23 sig_type=std_logic lab=PU}
 N 620 -500 640 -500 {lab=VDD}
 C {lab_pin.sym} 640 -500 0 1 {name=p24 sig_type=std_logic lab=VDD}
-T {pull-up, 8 bias units: 31 uA at -40 c for the 20 uA load, 53 uA at 125 c for 33 uA} 650 -540 0 0 0.2 0.2 {}
+T {pull-up, eight times mpd: 31 uA at -40 c for the 20 uA load, 53 uA at 125 c for 33 uA} 650 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=M6
 l=2u
 w=20u
@@ -179,3 +179,93 @@ C {lab_pin.sym} 800 -70 1 1 {name=p37 sig_type=std_logic lab=OUT}
 N 800 10 800 30 {lab=VSS}
 C {lab_pin.sym} 800 30 3 1 {name=p38 sig_type=std_logic lab=VSS}
 T {out, 150 um of wide wire to the pad} 830 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -500 0 0 {name=M1S
+l=2u
+w=27u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 1120 -470 1120 -450 {lab=SUM}
+C {lab_pin.sym} 1120 -450 3 1 {name=p40 sig_type=std_logic lab=SUM}
+N 1120 -530 1120 -550 {lab=TAIL}
+C {lab_pin.sym} 1120 -550 1 1 {name=p41 sig_type=std_logic lab=TAIL}
+N 1080 -500 1060 -500 {lab=INM}
+C {lab_pin.sym} 1060 -500 0 0 {name=p42 sig_type=std_logic lab=INM}
+N 1120 -500 1140 -500 {lab=VDD}
+C {lab_pin.sym} 1140 -500 0 1 {name=p43 sig_type=std_logic lab=VDD}
+T {as m1, a sixth of its width: with m2s the pair's summed current, 5 uA} 1150 -540 0 0 0.2 0.2 {}
+T {the signal halves cancel at sum, so nothing bypasses cc} 1150 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -500 0 0 {name=M2S
+l=2u
+w=27u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 1420 -470 1420 -450 {lab=SUM}
+C {lab_pin.sym} 1420 -450 3 1 {name=p44 sig_type=std_logic lab=SUM}
+N 1420 -530 1420 -550 {lab=TAIL}
+C {lab_pin.sym} 1420 -550 1 1 {name=p45 sig_type=std_logic lab=TAIL}
+N 1380 -500 1360 -500 {lab=INP}
+C {lab_pin.sym} 1360 -500 0 0 {name=p46 sig_type=std_logic lab=INP}
+N 1420 -500 1440 -500 {lab=VDD}
+C {lab_pin.sym} 1440 -500 0 1 {name=p47 sig_type=std_logic lab=VDD}
+T {as m1s} 1450 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MD
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1120 -90 1120 -110 {lab=SUM}
+C {lab_pin.sym} 1120 -110 1 1 {name=p48 sig_type=std_logic lab=SUM}
+N 1120 -30 1120 -10 {lab=VSS}
+C {lab_pin.sym} 1120 -10 3 1 {name=p49 sig_type=std_logic lab=VSS}
+N 1080 -60 1060 -60 {lab=SUM}
+C {lab_pin.sym} 1060 -60 0 0 {name=p50 sig_type=std_logic lab=SUM}
+N 1120 -60 1140 -60 {lab=VSS}
+C {lab_pin.sym} 1140 -60 0 1 {name=p51 sig_type=std_logic lab=VSS}
+T {sum diode, the nmos bias unit} 1150 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=MN
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 1420 -90 1420 -110 {lab=PU}
+C {lab_pin.sym} 1420 -110 1 1 {name=p52 sig_type=std_logic lab=PU}
+N 1420 -30 1420 -10 {lab=VSS}
+C {lab_pin.sym} 1420 -10 3 1 {name=p53 sig_type=std_logic lab=VSS}
+N 1380 -60 1360 -60 {lab=SUM}
+C {lab_pin.sym} 1360 -60 0 0 {name=p54 sig_type=std_logic lab=SUM}
+N 1420 -60 1440 -60 {lab=VSS}
+C {lab_pin.sym} 1440 -60 0 1 {name=p55 sig_type=std_logic lab=VSS}
+T {as md} 1450 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MPD
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 1720 -470 1720 -450 {lab=PU}
+C {lab_pin.sym} 1720 -450 3 1 {name=p56 sig_type=std_logic lab=PU}
+N 1720 -530 1720 -550 {lab=VDD}
+C {lab_pin.sym} 1720 -550 1 1 {name=p57 sig_type=std_logic lab=VDD}
+N 1680 -500 1660 -500 {lab=PU}
+C {lab_pin.sym} 1660 -500 0 0 {name=p58 sig_type=std_logic lab=PU}
+N 1720 -500 1740 -500 {lab=VDD}
+C {lab_pin.sym} 1740 -500 0 1 {name=p59 sig_type=std_logic lab=VDD}
+T {pull-up diode, one bias unit: no tail current, no pull-up} 1750 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 120 0 0 {name=CP4
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 800 90 800 70 {lab=PU}
+C {lab_pin.sym} 800 70 1 1 {name=p60 sig_type=std_logic lab=PU}
+N 800 150 800 170 {lab=VSS}
+C {lab_pin.sym} 800 170 3 1 {name=p61 sig_type=std_logic lab=VSS}
+T {pull-up gate, 60 um of wire} 830 80 0 0 0.2 0.2 {}

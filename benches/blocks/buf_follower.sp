@@ -1,6 +1,10 @@
 kragap followers on the real bias, each into rload and cload
 .options method=gear reltol=1e-4
 
+* The fixture's 1 TOhm shunt on every node: without it the operating point at
+* slow_cold falls back to a transient one, which lands VREF near 0.19 V.
+.options rshunt=1e12
+
 * RESERVOIR follows the load unless set apart: high for 10 nF and more on VREF.
 * VTEMP keeps the fixture's 5 pF then, and its figures are left out. rload=1T
 * stands for a converter's reference pin, which draws no DC current.
