@@ -235,8 +235,8 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1420 -90 1420 -110 {lab=PU}
-C {lab_pin.sym} 1420 -110 1 1 {name=p52 sig_type=std_logic lab=PU}
+N 1420 -90 1420 -110 {lab=ZT}
+C {lab_pin.sym} 1420 -110 1 1 {name=p52 sig_type=std_logic lab=ZT}
 N 1420 -30 1420 -10 {lab=VSS}
 C {lab_pin.sym} 1420 -10 3 1 {name=p53 sig_type=std_logic lab=VSS}
 N 1380 -60 1360 -60 {lab=SUM}
@@ -269,3 +269,20 @@ C {lab_pin.sym} 800 70 1 1 {name=p60 sig_type=std_logic lab=PU}
 N 800 150 800 170 {lab=VSS}
 C {lab_pin.sym} 800 170 3 1 {name=p61 sig_type=std_logic lab=VSS}
 T {pull-up gate, 60 um of wire} 830 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -60 0 0 {name=MB
+l=2u
+w=32u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 2020 -90 2020 -110 {lab=PU}
+C {lab_pin.sym} 2020 -110 1 1 {name=p62 sig_type=std_logic lab=PU}
+N 2020 -30 2020 -10 {lab=ZT}
+C {lab_pin.sym} 2020 -10 3 1 {name=p63 sig_type=std_logic lab=ZT}
+N 1980 -60 1960 -60 {lab=D1}
+C {lab_pin.sym} 1960 -60 0 0 {name=p64 sig_type=std_logic lab=D1}
+N 2020 -60 2040 -60 {lab=VSS}
+C {lab_pin.sym} 2040 -60 0 1 {name=p65 sig_type=std_logic lab=VSS}
+T {limits mn to what m1's side can carry, so the pull-up stops once vtemp} 2050 -100 0 0 0.2 0.2 {}
+T {is above inp; wide, since d1 sits only 0.75 v above zt} 2050 -80 0 0 0.2 0.2 {}
