@@ -455,8 +455,8 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 220 570 220 550 {lab=P9}
-C {lab_pin.sym} 220 550 1 1 {name=p107 sig_type=std_logic lab=P9}
+N 220 570 220 550 {lab=P1}
+C {lab_pin.sym} 220 550 1 1 {name=p107 sig_type=std_logic lab=P1}
 N 220 630 220 650 {lab=Z}
 C {lab_pin.sym} 220 650 3 1 {name=p108 sig_type=std_logic lab=Z}
 N 180 600 160 600 {lab=D1}
@@ -465,17 +465,20 @@ N 220 600 240 600 {lab=VSS}
 C {lab_pin.sym} 240 600 0 1 {name=p110 sig_type=std_logic lab=VSS}
 T {limits m11 to what m1's side can carry: in series it passes the summed current} 250 560 0 0 0.2 0.2 {}
 T {while m1 conducts, and cuts the pull-up once vref is above inp and d1 falls} 250 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 600 0 0 {name=R9
-w=1u
-l=74u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-N 500 570 500 550 {lab=P1}
-C {lab_pin.sym} 500 550 1 1 {name=p111 sig_type=std_logic lab=P1}
-N 500 630 500 650 {lab=P9}
-C {lab_pin.sym} 500 650 3 1 {name=p112 sig_type=std_logic lab=P9}
-T {100 kohm: caps m9 near 20 uA whatever the bias, so a surge of pb on a fast} 530 560 0 0 0.2 0.2 {}
-T {ramp cannot turn the pull-up on by milliamperes; 145 uA peak at slow_cold} 530 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MBX
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N 520 570 520 550 {lab=P1}
+C {lab_pin.sym} 520 550 1 1 {name=p111 sig_type=std_logic lab=P1}
+N 520 630 520 650 {lab=Z}
+C {lab_pin.sym} 520 650 3 1 {name=p112 sig_type=std_logic lab=Z}
+N 480 600 460 600 {lab=RESERVOIR}
+C {lab_pin.sym} 460 600 0 0 {name=p113 sig_type=std_logic lab=RESERVOIR}
+N 520 600 540 600 {lab=VSS}
+C {lab_pin.sym} 540 600 0 1 {name=p114 sig_type=std_logic lab=VSS}
+T {shorts mb when reservoir is high: through cf, m1 then follows oi} 550 560 0 0 0.2 0.2 {}
+T {and mb would close a loop around cc} 550 580 0 0 0.2 0.2 {}
