@@ -692,3 +692,190 @@ nanoamperes in all, not 36 pA, and the core's 5 uA branches feel it.
 run converged (op, temp, start-up, brown-out and loop at the three corners),
 and the fixture's comment gives the shift. The stepping's iteration limit
 (itl2=200, once set only in the loop deck) is now in the fixture as well.
+
+Followers' pull-ups biased from PB ran ahead of their pairs
+-----------------------------------------------------------
+*Seen:* on a 1 ms ramp at slow_cold VREF peaked at 1.428 V with VDD at
+1.64 V while VREFI never passed its final 1.045 V, and on ramps of 0.3 and
+30 us at tt VREF overshot by 46.8% and 45.1% (``signoff sim
+signoff/kragap.toml startup_slow --corner slow_cold`` and ``startup_fast
+--corner tt --at tramp=0.3u`` on 63f8ac3).
+
+*Cause:* the VREF follower's class-AB bias leg MB and the VTEMP follower's
+pull-up hung on PB. Below about 1.8 V of supply PB is up while the
+follower's tail has no headroom, so the pull-up drove VREF to VDD less
+0.2 V with nothing in the follower opposing it.
+
+*Fix:* each output stage takes its bias from its own pair's summed current.
+Each pair has a second pair of halves on the same tail, M1S on the inverting
+input and M2S on INP, whose drains meet, so their signal currents cancel and
+their sum is the current that the tail actually passes. In the VREF
+follower they are as large as M1 and M2 on a tail of six bias units and feed
+the class-AB split node in place of MB. In the VTEMP follower they are a
+sixth as wide on a tail of four units and feed a diode, mirrored into the
+pull-up's own diode MPD. With no tail current there is no pull-up. On the
+1 ms ramp at slow_cold VREF then overshot by 4.9%, with VREF at most
+44 mV above VREFI.
+
+Summed current taken from a diode under the mirror
+--------------------------------------------------
+*Tried:* the sum taken by a diode MSUM under the sources of the mirror M3
+and M4, which every current through the pair must cross, and mirrored into
+the pull-up. The follower's operating point by hand at the three corners
+gave offsets of -1.4 to -92 mV, with D1 at 1.61 to 1.86 V against a tail at
+1.78 to 1.88 V, so the pair had no headroom left. With the mirror as drawn
+(8u by 16u) VREF at 0 V was also a stable state, because M3 could not sink
+the tail while the tail sat one threshold above VREF.
+
+*Not kept:* the stack costs a gate-source voltage that the pair at 1.04 V
+does not have, at the body effect of the mirror's raised sources.
+
+Summed current fed the pull-up while the output was above the input
+-------------------------------------------------------------------
+*Seen:* with the summed current alone, ``signoff sim signoff/kragap.toml
+startup_fast --corner tt`` (commit 3837ffd) gave 184% on the 0.3 us ramp,
+79% on the 3 us ramp and 26.2% on the 30 us ramp (46.8%, and 45.1% on
+30 us, with PB's leg). With the follower's output held at 1.5 V and INP at
+0.6 V in a hand deck at tt it sank 50 to 80 uA at the nominal PB, against
+240 to 330 uA with PB's leg, and it sourced up to 1.4 mA once PB was pulled
+to 1.3 V.
+
+*Cause:* when the output is above the input, M2 has no sink, so M2S carries
+the whole tail into the split node, twice its share. The tail node is then
+held one gate-source voltage above INP, N1 cannot rise above it and M8
+cannot take the current away. On a fast ramp the core's PMOS sources run
+with PG far below VDD, PB falls to 1.37 V at 3.3 V of supply, and every
+bias current runs at many times its value.
+
+*Tried,* in hand decks of the follower: a PMOS in the sum's path with its
+gate on N1 (the halves were left with 0.05 V across them and the offset
+grew to 0.4 to 1.7 mV), a degenerated M11 (the held output still took 0.13
+to 0.66 mA at PB of 1.3 V), a PMOS that steals the split node's current
+while D1 is low (198% on the 0.3 us ramp, because D1 falls too slowly), and
+the smaller of the sum and a copy of the inverting side's current through a
+sense device M1T (the limit acted in normal operation, with offsets of -0.2
+to -0.9 V at slow_cold).
+
+*Fix:* an NMOS MB in series with M11, its gate on the mirror's diode D1.
+While M1 conducts, MB sits in triode and passes the summed current, which
+the halves set. Once the output rises above the input, M1 stops, D1 falls
+and MB cuts the pull-up. Note that D1 carries one side's signal, so MB is
+a second path around CC wherever the pair follows OI faster than the pin,
+and it is bypassed there (below). The VTEMP follower has a limiter MB of
+its own (32u by 2u, since its D1 sits only about 0.7 V above the limiter's
+source). With RESERVOIR high a switch MBX bypasses MB (the note "Cap
+resistor on the pull-up's mirror oscillated with no load"). In a hand copy
+of the run's deck at tt the 3 us ramp then gave 9.1%, with VREF below
+VREFI's own peak (1.137 V against 1.166 V), and the 0.3 us ramp 74%.
+
+Common-mode current through the summed halves
+----------------------------------------------
+*Seen:* the follower bench at slow_cold with 10 nF, no resistor and
+RESERVOIR high (``signoff sim signoff/kragap.toml buf --corner slow_cold
+--at cload=10n --at rload=1T --at reservoir=1``) gave 42.4 deg with the
+summed current and the lag resistor of the reservoir mode, against 55.7 deg
+with PB's leg.
+
+*Cause:* the pair's wells sit on the tail, whose capacitance lets a
+common-mode current through the pair at the loop's crossing, and half of it
+now reaches the pull-up. With the summed halves on a tail of their own the
+margin was 43.3 deg, with their drains on a diode of their own and PB's leg
+back 55.3 deg.
+
+*Fix:* the reservoir mode's compensation of the next note, with which the
+same case gives 87.6 deg.
+
+Reservoir mode oscillated without its reservoir
+-----------------------------------------------
+*Seen:* with RESERVOIR high and no reservoir VREF oscillated at 8 to 12 MHz
+(a converter's capacitor DAC on VREF, and kragap alone). The follower bench
+with RESERVOIR high gave no margin at 0 pF (the crossing read -75 to -79 or
++260 to +265 deg at every corner) and -9 to 35 deg at 1 nF.
+
+*Cause:* the lag resistor RX (610 kOhm) in series with the Miller capacitor
+leaves N1 facing RX alone above 14.5 kHz, so the loop gain flattens near
+gm1 times RX, about 36 dB, until a large reservoir pulls it down.
+
+*Fix:* RX is gone. With RESERVOIR high a resistor RISO of 520 Ohm separates
+the output stage (node OI) from the pin, M1's gate G1 reaches the pin
+through RF (4 MOhm) and OI through CF (20 pF). Below about 2 kHz the loop
+regulates the pin, above it the output stage, which sees RISO and not the
+reservoir. RF times CF (80 us) lies above RISO times 100 nF (52 us). In the
+normal mode switches short RISO and RF and hold CF's free plate on OI.
+Margins at the pin with RESERVOIR high, every corner, 20 kOhm and no
+resistor: 89 to 90 deg with 0 pF and 1 nF, 83.9 to 87.7 deg with 10 nF, 50.9 to
+70.0 deg with 100 nF. The inner loop's margins follow in the note
+"Follower bench read margins on a follower that oscillated". RISO of 50 Ohm
+left the inner loop about 19 deg at 1 nF and 200 Ohm
+about 33 deg, and RF of 1.4 MOhm with 520 Ohm left 40.9 deg at 100 nF at
+tt.
+
+Reservoir network cost the normal mode 18 deg
+---------------------------------------------
+*Seen:* the first trial of the network above gave 55.8 deg with no
+capacitor and 43.1 deg with 50 pF at tt, RESERVOIR low (``signoff sim
+signoff/kragap.toml buf --corner tt --at cload=50p``).
+
+*Cause:* RISO stayed in series with the output, and CF coupled OI onto G1
+against the on-resistance of the switch across RF.
+
+*Fix:* a switch MSI shorts RISO in the normal mode, CF's plate is switched
+to G1 only with RESERVOIR high (MCFS) and held on OI otherwise (MCFN):
+80.0 and 56.4 deg at tt.
+
+Follower bench fell back to a transient operating point
+-------------------------------------------------------
+*Seen:* with the reservoir network the follower bench at slow_cold fell
+back to a transient operating point in every case, and with RESERVOIR high
+it landed VREF near 0.19 V. The follower alone by hand converged by dynamic
+gmin stepping, and without the VTEMP follower so did the bench.
+
+*Cause:* an ill-conditioned matrix, as in the whole reference, and not a
+second solution: the same deck with a 1 TOhm shunt on every node converged
+to VREF 1.039935 V against 1.039901 V by hand.
+
+*Fix:* the bench sets the fixture's rshunt=1e12. Its operating points now
+converge by dynamic gmin stepping at every corner and load, and the
+follower's offset moves by less than 0.04 mV.
+
+Cap resistor on the pull-up's mirror oscillated with no load
+------------------------------------------------------------
+*Tried:* a 100 kOhm rhigh resistor R9 between M9 and MB, which caps M9 near
+20 uA at 3.3 V whatever the bias, so that a surge of PB cannot turn the
+pull-up on by milliamperes. On the 0.3 us ramp at tt it brought VREF's
+overshoot from 74% to 46.8% (``signoff sim signoff/kragap.toml
+startup_fast --corner tt``, commit 6b03ba1).
+
+*Seen:* a 10 mV step on VREFI in a hand deck of the follower alone, with no
+capacitor and no resistor on VREF, left VREF oscillating by 0.23 V at tt and
+slow_cold with RESERVOIR low, and by 0.26 V with RESERVOIR high. R9 without
+MB oscillated at slow_cold with RESERVOIR high (0.18 V). A 40 kOhm R9,
+with MB and R9 both bypassed with RESERVOIR high, still left 0.19 V at tt
+and slow_cold with RESERVOIR low. A likely cause, not checked further: the
+drop across R9 pulls MB's drain below its gate, so MB saturates and passes
+what D1 sets, one side's signal around CC.
+
+*Fix:* R9 is taken out again, at the cost of the fast events it helped.
+After a brown-out at tt VREF now peaks at 2.58 V (147.8%, against 47.8%
+with R9) while VREFI peaks at 1.27 V (``signoff sim signoff/kragap.toml
+brownout --corner tt``, commit 5ec3dba). MB stays and is bypassed with
+RESERVOIR high, where through CF the pair follows OI and MB would close a
+loop around CC (5.5 mV of growing ringing at slow_cold with it). The same
+step then settles at every corner with 0 and 50 pF, with 20 kOhm and with
+none, in either mode.
+
+Follower bench read margins on a follower that oscillated
+---------------------------------------------------------
+*Seen:* the follower bench gave 80 to 90 deg with no capacitor and no
+resistor, in either mode and at every corner, for the design with R9 above,
+while the same follower oscillated after a step.
+
+*Cause:* each probe breaks one loop, at the pin. A loop that does not pass
+through it, such as the reservoir mode's inner loop through CF, is left
+closed and unread.
+
+*Fix:* the bench also steps both inputs by 10 mV and prints the swing left
+8 to 10 us after the step (vref_ring_mv, vtemp_ring_mv). A probe at CF, in a
+hand copy of the cell, gave the inner loop 78 to 81 deg at 0 pF, 50 to
+56 deg at 1 nF and 79 deg or more at 10 and 100 nF, every corner, with
+20 kOhm and with none.

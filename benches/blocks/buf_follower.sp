@@ -20,10 +20,10 @@ xwire_nb nb 0 cparasitic C=40f
 xwire_pb pb 0 cparasitic C=40f
 
 * inputs at the core's levels, through the resistance of R2 and of R3
-vvrefi vref_source 0 dc 1.04 ac 0
+vvrefi vref_source 0 dc 1.04 ac 0 pwl(0 1.04 2u 1.04 2.01u 1.05)
 rvrefi vref_source vrefi 84k
 xwire_vrefi vrefi 0 cparasitic C=30f
-bvtempi vtemp_source 0 v = 0.503 * (temper + 273.15) / 300.15
+bvtempi vtemp_source 0 v = 0.503 * (temper + 273.15) / 300.15 + (time > 2u ? 0.01 : 0)
 rvtempi vtemp_source vtempi 102k
 xwire_vtempi vtempi 0 cparasitic C=30f
 
@@ -119,6 +119,19 @@ let vtemp_psrr_1k_db = -db(v(vtemp))
 print vref_psrr_1k_db
 if $reservoir = 0
   print vtemp_psrr_1k_db
+end
+
+* A 10 mV step on both inputs. The probes see one loop each, and a follower can
+* still ring in a loop that they do not break (the reservoir mode's inner one),
+* so any swing left 8 to 10 us after the step is printed.
+tran 5n 12u 0 5n
+meas tran vref_swing pp v(vref) from=10u to=12u
+let vref_ring_mv = vref_swing * 1000
+print vref_ring_mv
+if $reservoir = 0
+  meas tran vtemp_swing pp v(vtemp) from=10u to=12u
+  let vtemp_ring_mv = vtemp_swing * 1000
+  print vtemp_ring_mv
 end
 .endc
 .end
