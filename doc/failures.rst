@@ -713,9 +713,17 @@ their sum is the current that the tail actually passes. In the VREF
 follower they are as large as M1 and M2 on a tail of six bias units and feed
 the class-AB split node in place of MB. In the VTEMP follower they are a
 sixth as wide on a tail of four units and feed a diode, mirrored into the
-pull-up's own diode MPD. With no tail current there is no pull-up. On the
-1 ms ramp at slow_cold VREF then overshot by 4.9%, with VREF at most
-44 mV above VREFI.
+pull-up's own diode MPD. With no tail current there is no pull-up. With
+the limiter of the note after next, VREF on the 1 ms ramp at slow_cold
+overshot by 2.5%, at most 25 mV above VREFI, whose own peak was 7.9%
+(``signoff sim signoff/kragap.toml startup_slow --corner slow_cold``,
+commit 5ec3dba).
+
+Between 250 and 500 us of that ramp (VDD 0.7 to 1.35 V) VREF still rises
+in steps, 19 of them with peaks up to 81 mV, every one below VREFI. They
+follow the start-up kick, which fires about every 11 us at that supply and
+pulls PB with PG, so the follower's tail conducts in bursts and VREF follows
+VREFI part of the way each time. They are left as they are.
 
 Summed current taken from a diode under the mirror
 --------------------------------------------------
@@ -803,8 +811,8 @@ regulates the pin, above it the output stage, which sees RISO and not the
 reservoir. RF times CF (80 us) lies above RISO times 100 nF (52 us). In the
 normal mode switches short RISO and RF and hold CF's free plate on OI.
 Margins at the pin with RESERVOIR high, every corner, 20 kOhm and no
-resistor: 89 to 90 deg with 0 pF and 1 nF, 83.9 to 87.7 deg with 10 nF, 50.9 to
-70.0 deg with 100 nF. The inner loop's margins follow in the note
+resistor: 89 to 90 deg with 0 pF and 1 nF, 83.9 to 87.7 deg with 10 nF,
+50.9 to 70.0 deg with 100 nF. The inner loop's margins follow in the note
 "Follower bench read margins on a follower that oscillated". RISO of 50 Ohm
 left the inner loop about 19 deg at 1 nF and 200 Ohm
 about 33 deg, and RF of 1.4 MOhm with 520 Ohm left 40.9 deg at 100 nF at
