@@ -1,11 +1,17 @@
-kragap followers on the real bias, each into 20 kOhm and cload
+kragap followers on the real bias, each into rload and cload
 .options method=gear reltol=1e-4
 
-* The follower's mode follows the load: RESERVOIR is tied high for 10 nF and
-* more on VREF. VTEMP keeps the fixture's 5 pF then, and its figures are left out.
+* The fixture's 1 TOhm shunt on every node: without it the operating point at
+* slow_cold falls back to a transient one, which lands VREF near 0.19 V.
+.options rshunt=1e12
+
+* RESERVOIR follows the load unless set apart: high for 10 nF and more on VREF.
+* VTEMP keeps the fixture's 5 pF then, and its figures are left out. rload=1T
+* stands for a converter's reference pin, which draws no DC current.
+.param rload=20k reservoir={cload > 1n ? 1 : 0}
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 1
-vreservoir reservoir 0 {cload > 1n ? vdd : 0}
+vreservoir reservoir 0 {reservoir ? vdd : 0}
 
 * bias from IPTAT, 5 uA at 27 C as the core's MPB gives it
 biptat vdd iptat i = 5u * (temper + 273.15) / 300.15
@@ -14,10 +20,10 @@ xwire_nb nb 0 cparasitic C=40f
 xwire_pb pb 0 cparasitic C=40f
 
 * inputs at the core's levels, through the resistance of R2 and of R3
-vvrefi vref_source 0 dc 1.04 ac 0
+vvrefi vref_source 0 dc 1.04 ac 0 pwl(0 1.04 2u 1.04 2.01u 1.05)
 rvrefi vref_source vrefi 84k
 xwire_vrefi vrefi 0 cparasitic C=30f
-bvtempi vtemp_source 0 v = 0.503 * (temper + 273.15) / 300.15
+bvtempi vtemp_source 0 v = 0.503 * (temper + 273.15) / 300.15 + (time > 2u ? 0.01 : 0)
 rvtempi vtemp_source vtempi 102k
 xwire_vtempi vtempi 0 cparasitic C=30f
 
@@ -25,13 +31,13 @@ xwire_vtempi vtempi 0 cparasitic C=30f
 xbufref vdd 0 vrefi inm_ref vref nb pb reservoir kragap_buf
 vprobe_ref inm_ref vref dc 0 ac 0
 iprobe_ref 0 inm_ref dc 0 ac 0
-rload_ref vref 0 20k
+rload_ref vref 0 {rload}
 cload_ref vref 0 {cload}
 
 xbuftemp vdd 0 vtempi inm_temp vtemp nb pb kragap_buf_temp
 vprobe_temp inm_temp vtemp dc 0 ac 0
 iprobe_temp 0 inm_temp dc 0 ac 0
-rload_temp vtemp 0 20k
+rload_temp vtemp 0 {rload}
 cload_temp vtemp 0 {cload > 1n ? 5p : cload}
 
 * one-pole loop, 1 MHz crossing, wired and read as the followers: its margin
@@ -113,6 +119,19 @@ let vtemp_psrr_1k_db = -db(v(vtemp))
 print vref_psrr_1k_db
 if $reservoir = 0
   print vtemp_psrr_1k_db
+end
+
+* A 10 mV step on both inputs. The probes see one loop each, and a follower can
+* still ring in a loop that they do not break (the reservoir mode's inner one),
+* so any swing left 8 to 10 us after the step is printed.
+tran 5n 12u 0 5n
+meas tran vref_swing pp v(vref) from=10u to=12u
+let vref_ring_mv = vref_swing * 1000
+print vref_ring_mv
+if $reservoir = 0
+  meas tran vtemp_swing pp v(vtemp) from=10u to=12u
+  let vtemp_ring_mv = vtemp_swing * 1000
+  print vtemp_ring_mv
 end
 .endc
 .end
