@@ -114,10 +114,19 @@ the operating point at the same corner and final supply. A record that
 ends outside 1% of it reads as its own length past t0, at least 62 us, so it
 fails every settle row. Every post refuses a run whose operating point
 fell back to ngspice's transient one, or whose core sits in its zero-current
-state (doc/failures.rst). The temperature sweep steps 1 C at a time from the
-corner's own temperature at reltol=1e-5, and its far end is solved again
-alone from its own power-up at that temperature; the post refuses a sweep
-that differs from it by more than 0.1 mV in VREF or VTEMP.
+state (doc/failures.rst). At 120 and 125 C Newton's method fails on the kit's
+npn13G2, and dynamic gmin or source stepping completes. Such a stepped
+operating point counts only where it holds through 1 s of transient at its
+own supply, each step a Newton solve from the last state, with VREF, VTEMP,
+VA and VB within 1 uV; every post refuses one that moves more. The
+temperature sweep steps 1 C at a time at reltol=1e-5 from the corner's
+temperature or 100 C, whichever is lower, because a sweep that starts from a
+stepped point drifts from the circuit's own solutions; its post refuses a
+sweep whose first point needed stepping. The ends that the sweep does not
+start from (-40 and 125 C) are solved again alone from their own power-up,
+and the post refuses a sweep that differs from them by more than 0.1 mV in
+VREF or VTEMP. Every deck runs with ngspice's junction gmin of 1e-12 S and
+the same stepping limit (itl2=200).
 
 ### Load range
 
@@ -269,9 +278,15 @@ gives R2 the unit count of R3; the model's box TC row fails with it.
 ## Commands
 
 ```
+make sim        # the whole reference at typical: VREF, VTEMP, supply current, box TC
 make test       # netlists, layout and extraction, then the tcltest cases
 make signoff    # signoff run signoff/kragap.toml
 ```
+
+`make sim` builds the netlists and the extracted core, then runs the op, idd
+and temp benches at tt through `signoff sim` (about 3 minutes on one core
+each), as the sign-off runs them, into build/sim/. It needs the kit under
+$PDK_ROOT, ngspice, xschem, Magic and signoff, as CI installs them.
 
 | target | what it does |
 |---|---|
@@ -280,18 +295,20 @@ make signoff    # signoff run signoff/kragap.toml
 | `make extracted` | signoff's extraction of the core with selft=0 restored |
 | `make layout-rules` | LU.b and wide-metal spacing on the built core |
 | `make layout-picture` | doc/kragap_core_layout.png |
-| `make sim` | op, idd and temp at typical by hand, schematic core |
+| `make sim` | op, idd and temp at typical through `signoff sim`, extracted core, in build/sim/ |
 | `make mismatch-cold` | the 50 seeds of vref_tc_mismatch over the whole sweep, with build/mismatch_cold/summary.txt and samples.csv |
 | `make mismatch-300` | 300 seeds at slow_cold at -40, 27 and 125 C only, with build/mismatch_300/summary.txt and samples.csv |
 | `make noise` | output noise of VREF and VTEMP at the three corners, in build/noise/summary.txt |
+| `make drive` | each follower's output current, drawn and pushed in, at 1 mV from its unloaded value, at the three corners, in build/drive/ |
 | `make model` | the model bench at tt alone: block runs, the fit, the model in Icarus and the transistors' sweep, in build/model/ |
 | `make ratio` | the converter's code 256·VTEMP/VREF from the model's record over temperature and supply, in build/ratio/ |
 | `make crossings` | every block's shortest bench at the crossings, with the table above |
 | `make plots` | the datasheet plots in doc/plots/ from a signoff run's tables (PLOTS_RUN, by default that of `make signoff`), the mismatch samples and the ratio table, with /usr/bin/python3 and Debian's python3-matplotlib |
 
 CI runs `.ci/run`: it installs its packages, builds the netlists, the layout
-and the extraction, measures the layout rules, runs `make test` and then
-`signoff run` on every configuration in signoff/, and prints signoff/pending.
+and the extraction, measures the layout rules, runs `make test` and `make
+sim`, then `signoff run` on every configuration in signoff/, and prints
+signoff/pending.
 
 | configuration | what it signs off |
 |---|---|
