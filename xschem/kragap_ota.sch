@@ -95,7 +95,7 @@ N 220 100 240 100 {lab=VSS}
 C {lab_pin.sym} 240 100 0 1 {name=p20 sig_type=std_logic lab=VSS}
 T {fold sink, as m3} 250 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=M5
-l=2u
+l=1u
 w=10u
 ng=1
 m=1
@@ -109,9 +109,10 @@ N -220 -100 -240 -100 {lab=NC}
 C {lab_pin.sym} -240 -100 0 0 {name=p23 sig_type=std_logic lab=NC}
 N -180 -100 -160 -100 {lab=VSS}
 C {lab_pin.sym} -160 -100 0 1 {name=p24 sig_type=std_logic lab=VSS}
-T {cascode} -150 -140 0 0 0.2 0.2 {}
+T {cascode, 1u: with 2u the 125 c operating point came from source stepping} -150 -140 0 0 0.2 0.2 {}
+T {and lay 5 uV in vtemp from the circuit's own} -150 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M6
-l=2u
+l=1u
 w=10u
 ng=1
 m=1
@@ -125,7 +126,7 @@ N 180 -100 160 -100 {lab=NC}
 C {lab_pin.sym} 160 -100 0 0 {name=p27 sig_type=std_logic lab=NC}
 N 220 -100 240 -100 {lab=VSS}
 C {lab_pin.sym} 240 -100 0 1 {name=p28 sig_type=std_logic lab=VSS}
-T {cascode} 250 -140 0 0 0.2 0.2 {}
+T {cascode, as m5} 250 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M7
 l=8u
 w=8u

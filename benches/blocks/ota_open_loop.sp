@@ -1,16 +1,16 @@
-kragap_ota open loop, loaded by the five core source gates
+kragap_ota open loop at fast_hot and 125 C, VA at its lowest, loaded by the core source gates
 .include ../../build/netlist/kragap_ota.spice
 .include ../../build/netlist/kragap_bias.spice
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
-.param temp_c=27
-.param vin=0.66
-.param vout=2.07
+.lib cornerMOShv.lib mos_ff
+.lib cornerHBT.lib hbt_bcs
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.param vdd=3.6
+.param temp_c=125
+.param vin=0.47
+.param vout=2.30
 .options temp={temp_c}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5 gmin=1e-12
 
 vsupply vdd 0 {vdd}
 
@@ -36,11 +36,15 @@ xload4 drain out vdd vdd sg13_hv_pmos w=16u l=14u ng=2
 xload5 drain out vdd vdd sg13_hv_pmos w=16u l=14u ng=2
 cwire out 0 50f
 
+* the pair's wells sit on its tail, so its headroom is least here
 .control
 set num_threads=1
 op
 let offset_mv = (v(inp) - v(inm)) * 1000
-print v(out) offset_mv
+let pair_vsd = v(xdut.tail) - v(xdut.f1)
+let pair_vdsat = abs(@n.xdut.xm1.nsg13_hv_pmos[vdss])
+let mirror_vds_mv = (v(xdut.x) - v(xdut.d1)) * 1000
+print v(out) offset_mv pair_vsd pair_vdsat mirror_vds_mv
 ac dec 20 1 100meg
 let gain_db = db(v(out))
 meas ac dc_gain_db find gain_db at=1
