@@ -193,8 +193,8 @@ C {lab_pin.sym} 640 -500 0 1 {name=p44 sig_type=std_logic lab=VSS}
 T {folds at 0.38 V (ss, -40 C) to 0.59 V (ff, 125 C): sinks and pair saturated} 650 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -700 0 0 {name=MLIM
 l=2u
-w=32u
-ng=8
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -206,7 +206,9 @@ N 980 -700 960 -700 {lab=PB}
 C {lab_pin.sym} 960 -700 0 0 {name=p47 sig_type=std_logic lab=PB}
 N 1020 -700 1040 -700 {lab=VDD}
 C {lab_pin.sym} 1040 -700 0 1 {name=p48 sig_type=std_logic lab=VDD}
-T {eight bias units in triode: no pull-up while the core is off} 1050 -740 0 0 0.2 0.2 {}
+T {four bias units in triode: no pull-up while the core is off} 1050 -740 0 0 0.2 0.2 {}
+T {with eight, the 125 c operating point was reached only by source stepping and lay 7 uV} 1050 -760 0 0 0.2 0.2 {}
+T {in vtemp from the circuit's own at slow_cold} 1050 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=M9
 l=4u
 w=20u
