@@ -540,6 +540,10 @@ brings the step to 3.4 to 5.8 mV, but is not yet fit to land. The rows
 supply_step_peak, psrr_100k_budget and both start-up overshoot rows stand in
 signoff/pending.
 
+*Since then:* the error amplifier referenced to VDD is in (the next note),
+and the same bench gives 5.34, 7.31 and 4.41 mV at tt, slow_cold and
+fast_hot.
+
 Error amplifier referenced to VDD, not landed
 ---------------------------------------------
 *Design tried* (commits 62aa551 and a75f5a2, taken back out by 70f77be): the
@@ -599,6 +603,13 @@ sense threshold in the start-up (MSENSE 3u by 4u) with the limiter, 3.0,
 back). On the 1 ms ramp the peak falls where VDD is near 1.4 V and the
 amplifier has no headroom; at slow_cold most of it is the VREF follower's
 own start-up (VREFI peaked 3.6% over, VREF 26.7%).
+
+*Since then:* the amplifier is in again, with four changes, each in a note
+below: M9 of 20u by 4u for the offset's drift, the fold sinks biased from a
+leg of their own (MB1 into MB2) instead of NB, cascodes of 1u and a limiter
+of four bias units so that the stepped operating points at 125 C hold. The
+solver's trouble at fast_hot was the kit's npn13G2 at 125 C (the note
+"Newton's method fails at 125 C on every npn13G2"), not the amplifier.
 
 Supply-step deck seeded at the wrong supply
 -------------------------------------------
@@ -692,3 +703,116 @@ nanoamperes in all, not 36 pA, and the core's 5 uA branches feel it.
 run converged (op, temp, start-up, brown-out and loop at the three corners),
 and the fixture's comment gives the shift. The stepping's iteration limit
 (itl2=200, once set only in the loop deck) is now in the fixture as well.
+
+Error amplifier's offset drifted with its output device
+-------------------------------------------------------
+*Seen:* VB - VA of the closed loop over temperature, from a DC sweep of
+temperature on a hand copy of the deck that ``signoff sim signoff/kragap.toml
+op --corner fast_hot --at temp=27 --samples 0`` kept, with VB written as well:
+with a75f5a2's amplifier it moved from -0.074 mV at -40 C to -0.200 mV at
+125 C at fast_hot, and from -0.043 to -0.153 mV at tt. It enters VREF with a
+gain of 8.1, and the box TC of the same sweeps was 22.2 ppm/C at fast_hot
+and 12.6 ppm/C at tt.
+
+*Cause:* M8 copies M7 at X's drain voltage, not at D1's. M9, 20u by 1u, ran
+at a tenth of M7's current density and on a shorter gate, so its gate-source
+voltage fell faster with temperature than M7's: X sat 0.26 V above D1 at
+-40 C and 0.45 V at 125 C (fast_hot), and M8's output conductance turned the
+rise into input offset. With M9 a copy of M7 at twice its current (16u by 8u)
+the drift fell to 0.008 mV at every corner.
+
+*Fix:* M9 of 20u by 4u. With the cascodes and the limiter of the notes below,
+the offset moves by 0.027, 0.026 and 0.027 mV from -40 to 125 C at tt,
+slow_cold and fast_hot (-0.013 to -0.040 mV at tt). A longer gate brings X
+closer to D1 but slows the output stage (margins from ``signoff sim
+signoff/kragap.toml loop --corner tt``, the last three with the cascodes at
+2u and eight units in MLIM):
+
+==========================  ==============  ====================
+M9                          offset drift    core loop margin, tt
+==========================  ==============  ====================
+20u by 1u (a75f5a2)         0.11 to 0.13    79 deg
+20u by 4u                   0.026 to 0.027  64.5 deg
+20u by 6u                   0.016           57.7 deg
+16u by 8u                   0.008           46.1 deg
+8u by 8u                    0.041 to 0.044  34.9 deg
+==========================  ==============  ====================
+
+The 8u by 8u device also raised the supply step to 7.8 mV at tt. A
+low-voltage cascode on the PMOS mirror was tried as well: X sits only
+0.67 V below VDD at fast_hot and 125 C, so M8's cascode was left with
+0.09 V across it, and the offset still moved by 0.08 mV there.
+
+Box TC at tt and fast_hot owed a share to the amplifier's offset
+----------------------------------------------------------------
+*Seen:* with the offset drift cut to 0.008 mV (M9 16u by 8u), the sweeps of
+the note above gave box TCs of 8.5, 15.8 and 16.7 ppm/C at tt, slow_cold and
+fast_hot, against 7.6, 17.2 and 15.4 ppm/C with the landed NMOS-stage
+amplifier in the same deck (both with the junction gmin of 1e-11 S that the
+fixture then had).
+
+*Cause:* the landed amplifier's offset rose by 0.038 mV from -40 to 125 C.
+Through the core's gain of 8.1 that tilts VREF by 0.31 mV over the range,
+about a fifth of one unit of R2 (0.05 of R2/R1, near 8.7 ppm/C). The tilt
+helps tt and fast_hot and costs slow_cold, so no drift of one sign restores
+all three corners at once: added to the drift-free sweeps, a linear drift
+restores tt from +0.034 mV, fast_hot from +0.036 mV, and spoils slow_cold
+above +0.037 mV.
+
+*Fix:* none in the amplifier. A fold 0.1% out of balance (M3 20.02u wide) gave
+a drift of +0.043 mV and box TCs of 7.8, 17.4 and 15.6 ppm/C; it was not kept,
+because it trims R2/R1 through a systematic offset that the pair's own
+mismatch (0.23 mV sigma) swamps in every die. A finer step of R2/R1 belongs to
+the core or to the single-point trim. The present amplifier gives box TCs of 9.51,
+14.72 and 17.90 ppm/C (``signoff sim signoff/kragap.toml temp --corner CORNER
+--samples 0``), against 7.44, 17.51 and 15.23 ppm/C with the landed one at
+the same junction gmin.
+
+Stepped operating point at 125 C moved by 5 to 7 uV
+---------------------------------------------------
+*Seen:* with the folded cascode, every bench at fast_hot that solves at
+125 C was refused, for example ``signoff sim signoff/kragap.toml psrr
+--corner fast_hot --samples 0``: "the operating point was reached by
+stepping, and Newton's method started from it moved v(vtemp) by 5.43e-06 V".
+a75f5a2's amplifier moved VTEMP by 5.15 uV in the same hold deck, and the
+landed NMOS-stage amplifier by 1.5 nV. With the cascodes at 1u instead of
+2u the benches at fast_hot held, but the temperature bench's 125 C point at
+slow_cold did not (6.88 uV, ``signoff sim signoff/kragap.toml temp --corner
+slow_cold --samples 0``).
+
+*Cause, as far as found:* at 125 C Newton's method does not converge on the
+npn13G2 even from the solution (an operating point solved again from the
+stepped one stepped again), so a stepped point lies wherever the stepping
+stopped. With the landed amplifier dynamic gmin stepping completes and its
+point holds. With the folded cascode and a limiter of eight bias units,
+dynamic and true gmin stepping failed and source stepping completed, and its
+point lay 6.6 to 6.9 uV from the held one in VTEMP in every variant tried at
+slow_cold: cascodes of 0.5u to 3u, the fold sinks' diode halved, M9 of 3u,
+MC1 doubled. Every node moved together (VREF -2.7 uV, PG -12 uV), while
+VB - VA moved by 0.07 uV. Cascodes of 1u let true gmin stepping complete at
+fast_hot only, and a 1 kOhm resistor in place of MLIM changed nothing there.
+
+*Fix:* MLIM of four bias units (16u by 2u), with the cascodes at 1u. Dynamic
+gmin stepping then completes at both corners, and the hold moves VTEMP by
+1.3 nV at slow_cold (the temperature bench's 125 C point) and 2.2 nV at
+fast_hot (the psrr deck).
+
+VREF overshoot after a cold brown-out
+-------------------------------------
+*Seen:* ``signoff sim signoff/kragap.toml brownout --corner tt --at
+temp=-40`` gave an overshoot of 16.3% on the present amplifier, and the same
+at fast_hot with ``--at temp=-40`` 18.5%, against 14.5% and 16.6% with the
+fold sinks on NB (a75f5a2). Biasing the sinks from their own leg did not
+lower either.
+
+*Cause:* a hand copy of the tt deck with VREFI, PG, NB and the kick node
+saved (amplifier with M9 of 20u by 4u, sinks on their own leg, cascodes of 2u
+and eight units in MLIM, 15.5% in the bench): the supply returns at 7.02 us,
+the kick pulls PG from 2.88 to 1.84 V between 7.1 and 7.4 us and is off at
+7.40 us, when NB has risen to 0.92 V. VREF peaks at 1.19 V at 7.43 us while
+VREFI is at 0.66 V and rising, and VREFI settles from below without passing
+1.04 V. The peak is the VREF follower's output running ahead of its input;
+VTEMP does the same (0.635 V against 0.390 V).
+
+*Fix:* none in the error amplifier or the start-up's release. The rows
+brownout_overshoot_cold and the VTEMP overshoot rows stay with the followers.
