@@ -226,7 +226,7 @@ N 1020 -500 1040 -500 {lab=VDD}
 C {lab_pin.sym} 1040 -500 0 1 {name=p52 sig_type=std_logic lab=VDD}
 T {output, miller loop through cc} 1050 -540 0 0 0.2 0.2 {}
 T {x must track d1 over temperature, since m8 copies m7 at x's drain voltage: at l=1u} 1050 -480 0 0 0.2 0.2 {}
-T {x rose 0.19 v against d1 from -40 to 125 c and the offset moved by 0.13 mV, at 4u by 0.04 mV;} 1050 -460 0 0 0.2 0.2 {}
+T {x rose 0.19 v against d1 from -40 to 125 c and the offset moved by 0.13 mV, at 4u by 0.027 mV;} 1050 -460 0 0 0.2 0.2 {}
 T {longer gates cost core loop margin (46 deg at 16u/8u, tt)} 1050 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M10
 l=4u
