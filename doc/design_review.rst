@@ -7,8 +7,11 @@ Rows 13 to 19 come from a review of the first landed design, read as a
 designer would and run at the crossings. Rows 20 to 28 come from a review of
 the design as a chip team would use it (a real rail, a stated load, a
 converter's reference pin, CI time) and from the review of the plan's next
-steps (V1, V3 and V5). Each row gives the failing case, its
-severity, the fix and the test or run that covers it.
+steps (V1, V3 and V5). Rows 29 to 36 come from a review of the error
+amplifier referenced to VDD, the followers' start-up and the reservoir mode,
+with its runs of the trial amplifier and of a converter's reference pin (W2
+to W4). Each row gives the failing case, its severity, the fix and the test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +285,79 @@ severity, the fix and the test or run that covers it.
        method (doc/failures.rst); the loop deck takes the node sets from its
        first attempt.
      - README's table of bench times from the clean-clone CI run
+   * - 29
+     - Newton's method fails at 120 and 125 C on the kit's npn13G2 with
+       either error amplifier; a temperature sweep started from a stepped
+       point ended 0.21 mV from the point solved alone (1.00 mV from a
+       transient start), and source stepping once reported a point 31 mV
+       off in VA and VB. The trial amplifier's open-loop core had a single
+       crossing at 125 and -40 C, so no second operating point.
+     - figures that rest on no solution
+     - The sweep starts at the corner's temperature or 100 C, whichever is
+       lower, and its first point, solved alone, must need no stepping; 125
+       C is solved alone. A stepped point is solved again as a three-point
+       DC continuation, and the second point counts where the third stays
+       within 1 uV (doc/failures.rst, "Stepped points at 125 C are open by
+       microvolts").
+     - ``temp`` at every corner and sample, tests post-temp-stepped-start,
+       post-op-stepped-moved and post-temp-alone-moved
+   * - 30
+     - The fixture's junction gmin of 1e-11 S moved VTEMP by 0.13 to
+       0.17 mV at -40 C against 1e-12 S; its comment said 36 pA.
+     - a systematic error in every figure
+     - Every deck runs at 1e-12 S with one stepping limit (itl2=200); the
+       shift is given in the fixture and in doc/failures.rst.
+     - ``temp`` at the three corners with either gmin
+   * - 31
+     - The landed brown-out sent VREF to 1.5 to 2.1 V for 60 to 90 ns after
+       the supply returned, and the 0.3 and 30 us ramps to 1.53 and 1.51 V,
+       above a converter pin's 1.2 V rating; no row read it.
+     - a converter's reference pin overdriven
+     - The followers' output stages take their bias from their own pairs'
+       summed current, and the error amplifier follows VDD; overshoot rows
+       on ramps of 0.3 us to 1 ms and after the brown-out, for VREF (5%)
+       and VTEMP (52 mV).
+     - ``startup_overshoot_ramps``, ``startup_overshoot_300us``,
+       ``brownout_overshoot`` and the ``vtemp_overshoot`` rows
+   * - 32
+     - On the 1 ms ramp at slow_cold the VREF follower's pull-up, biased
+       from PB, drove VREF to VDD less 0.2 V (1.428 V) while its tail had
+       no headroom.
+     - overshoot of 36.5%
+     - As row 31; on the present followers the 1 ms ramp overshoots by
+       1.6 to 2.5%.
+     - ``startup_overshoot_1ms``
+   * - 33
+     - W2: with RESERVOIR high the reservoir was never started or browned
+       out, the margins ran only with 20 kOhm, and with no reservoir the
+       follower oscillated at 8 to 12 MHz.
+     - a mode unsafe without its capacitor
+     - The reservoir mode puts 520 ohm between the output stage and the
+       pin and closes the loop at the pin through 4 MOhm and 20 pF; every
+       load case is run with no resistor too, and the missing reservoir is
+       a row (30 deg with 0 pF and 1 nF). Start-up, brown-out recovery and
+       the backflow into VDD with 10 and 100 nF are rows with the
+       datasheet's limits.
+     - ``vref_reservoir_margin_open``, ``reservoir_missing_margin``, the
+       ``reservoir_`` rows
+   * - 34
+     - W3: a fallback anywhere voids the fast_hot figures, and only the loop
+       deck raised the stepping's iteration limit.
+     - figures on no solution
+     - Every post refuses a fallback; itl2=200 in every deck that may step.
+     - every bench at fast_hot
+   * - 35
+     - W4: the trial amplifier's fold sinks loaded NB, the start-up's sense
+       node, with 2.5 pF.
+     - a core current surge at release
+     - The fold sinks take their bias from a leg of their own (MB1 into
+       MB2). The brown-out at tt and -40 C still overshoots; a run by hand
+       traced it to the VREF follower while VREFI was still low.
+     - ``brownout_overshoot_cold``
+   * - 36
+     - The trial amplifier's offset moved by 0.11 to 0.13 mV from -40 to
+       125 C, raising the box TC at fast_hot from 15.4 to 22.2 ppm/C.
+     - costs TC margin
+     - M9 of 20u by 4u, so that the mirror's output node tracks its input
+       node; the offset moves by 0.027 mV or less.
+     - ``temp`` at every corner
