@@ -43,23 +43,45 @@ Pins
 
    * - pin
      - direction
+     - operating range
+     - absolute range
      - description
    * - VDD
      - supply
      - 2.7 to 3.6 V
+     - VSS to 3.6 V
+     - supply of every block; the kit's process specification rates the
+       sg13_hv MOS for a gate-source voltage of 3.3 V, and the part was
+       simulated up to 3.6 V only
    * - VSS
      - ground
-     - substrate and return
+     - 0 V
+     - 0 V
+     - the substrate: the npn13G2 substrate terminals and every NMOS body
+       return here, and the part has no other ground
    * - VREF
      - output
-     - buffered bandgap voltage, near 1.042 V
+     - near 1.042 V
+     - VSS - 0.3 to VDD + 0.3 V
+     - buffered bandgap voltage; sources and sinks the currents of Output
+       drive below; with RESERVOIR high it takes an off-chip reservoir
    * - VTEMP
      - output
-     - buffered PTAT voltage, 0.500 V at 27 C, 1.66 mV/C
+     - 0.500 V at 27 C, 1.66 mV/C
+     - VSS - 0.3 to VDD + 0.3 V
+     - buffered PTAT voltage; class A, so it sinks far more than it sources
    * - RESERVOIR
      - input, static
-     - low (VSS) for 0 to 50 pF on VREF, high (VDD) for a reservoir of 10 to
-       100 nF on VREF; tied, never left open
+     - VSS or VDD
+     - VSS - 0.3 to VDD + 0.3 V
+     - low (below 0.2·VDD) for 0 to 50 pF on VREF, high (above 0.8·VDD) for
+       an off-chip reservoir of 10 to 100 nF on VREF; a CMOS inverter of
+       1u/0.5u devices reads it, so it must be tied, never left open, and is
+       not meant to change while the part runs
+
+The absolute ranges are those of the pins' junctions: beyond them the
+drain-to-well diodes of the output stages, or the inverter's, conduct. No
+ESD structure is part of the IP; the pad ring supplies it.
 
 Operating conditions
 --------------------

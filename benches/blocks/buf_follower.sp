@@ -9,6 +9,8 @@ kragap followers on the real bias, each into rload and cload
 * VTEMP keeps the fixture's 5 pF then, and its figures are left out. rload=1T
 * stands for a converter's reference pin, which draws no DC current.
 .param rload=20k reservoir={cload > 1n ? 1 : 0}
+* the capacitor's series resistance and inductance (a reservoir's ESR and ESL)
+.param esr=1m esl=1p
 vsupply supply 0 dc {vdd} ac 0
 rsupply supply vdd 1
 vreservoir reservoir 0 {reservoir ? vdd : 0}
@@ -32,7 +34,9 @@ xbufref vdd 0 vrefi inm_ref vref nb pb reservoir kragap_buf
 vprobe_ref inm_ref vref dc 0 ac 0
 iprobe_ref 0 inm_ref dc 0 ac 0
 rload_ref vref 0 {rload}
-cload_ref vref 0 {cload}
+cload_ref vref cref_esr {cload}
+resr_ref cref_esr cref_esl {esr}
+lesl_ref cref_esl 0 {esl}
 
 xbuftemp vdd 0 vtempi inm_temp vtemp nb pb kragap_buf_temp
 vprobe_temp inm_temp vtemp dc 0 ac 0

@@ -14,11 +14,17 @@ is ΔVBE/R1, and VREF = VBE + (R2/R1)·ΔVBE and VTEMP = (R3/R1)·ΔVBE follow f
 resistor ratios. R1 is 20 unit segments, so R2/R1 is set in steps of 0.05; it
 sits at the box-optimal point of the typical temperature sweep. One rhigh unit
 in R3 straightens VTEMP. A start-up transistor, limited to tens of
-microamperes, pulls PG down until the core's current appears on NB. Two
-PMOS-input unity-gain followers buffer the outputs. The VREF follower has a
-class-AB output and a static pin, RESERVOIR, that compensates it for a
-reservoir capacitor of 10 to 100 nF on VREF; the VTEMP follower is class A,
-sized for its lighter load.
+microamperes, pulls PG down until the core's current appears on NB. The
+error amplifier is a PMOS-input folded cascode into a PMOS output stage, with
+its Miller capacitor from PG to the mirror's output, so PG follows VDD above
+the core loop's bandwidth and a supply step leaves the core's sources their
+gate-source voltage. Two PMOS-input unity-gain followers buffer the outputs,
+each output stage biased from its own pair's summed current, so that a
+follower whose pair has no headroom drives no pull-up. The VREF follower has
+a class-AB output and a static pin, RESERVOIR, that isolates its output stage
+behind 520 ohm and closes its loop at the pin for a reservoir capacitor of
+10 to 100 nF on VREF; the VTEMP follower is class A, sized for its lighter
+load.
 
 ```
  VDD
@@ -44,7 +50,7 @@ sized for its lighter load.
 | kragap_core | xschem, and layout/kragap_core.tcl (Magic) | VDD VSS PG VA VB VREFI VTEMPI IPTAT |
 | kragap_ota | xschem | VDD VSS INP INM OUT NB PB |
 | kragap_buf | xschem, class-AB output | VDD VSS INP INM OUT NB PB RESERVOIR |
-| kragap_buf_temp | xschem, class-A output of 8 bias units | VDD VSS INP INM OUT NB PB |
+| kragap_buf_temp | xschem, class-A output | VDD VSS INP INM OUT NB PB |
 | kragap_bias | xschem | VDD VSS IPTAT NB PB |
 | kragap_startup | xschem | VDD VSS PG NB |
 
@@ -58,8 +64,9 @@ The leaf schematics are drawn by hand, unit arrays as vectored instances
 | R1, R2, R3 | rppd 2u/4u, about 552 ohm a unit | 20, 152, 161 |
 | R3's rhigh share | rhigh 1u/7.5u | 1 |
 | start-up kick MKICK | 1u/20u, 12 to 30 uA over the corners | 1 |
-| VREF follower output | class AB: 40u/1u PMOS mirrored 10:1 from 3 bias units, up to 150 uA at 27 C, about 70 uA at rest | |
-| VTEMP follower pull-up | 8 bias units of 5 uA at 27 C | |
+| error amplifier | PMOS pair 100u/4u on a tail of one bias unit, its well on the tail; NMOS fold sinks 20u/20u biased from their own leg; PMOS mirror 8u/8u; output M9 20u/4u limited by four bias units; Miller capacitor 30u by 30u through 62 kOhm | |
+| VREF follower | pair 80u/2u on a tail of six bias units, a second pair of halves whose summed drain current biases the class-AB pull-up (40u/1u, mirrored 10:1); in the reservoir mode 520 ohm (RISO) before the pin and a 4 MOhm, 20 pF feedback from it | |
+| VTEMP follower | pair 80u/2u on a tail of four bias units; a second pair of 27u halves whose sum biases the 32u/2u pull-up through a limiter | |
 
 ## Results
 
