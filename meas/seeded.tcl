@@ -5,7 +5,7 @@
 # sets the closed loop's operating point converges by Newton's method; from zero it
 # does not, and gmin or source stepping alone fails at some corners and samples
 # (doc/failures.rst). Where the deck's operating point still falls back to a
-# transient one, the deck is run again with the next settings below, at most four
+# transient one, the deck is run again with the next settings below, at most five
 # times.
 # The node sets and settings only guide the solver: the figures rest on the deck's
 # own operating point, and post.tcl refuses a log in which it fell back to a
@@ -17,13 +17,16 @@ set root [file dirname $here]
 source [file join $here deck.tcl]
 namespace import ::kragap::deck::*
 
-# tried in turn: whether the deck takes the seed's node sets, and solver settings;
-# the first is the fixture's own
+# Tried in turn: whether the deck takes the seed's node sets, and solver settings;
+# the first is the fixture's own. The last raises the junction gmin to 1e-11 S,
+# which shifts VTEMP by about 0.15 mV at -40 C (doc/failures.rst): one sample's
+# temperature sweep at slow_cold fell back with every other setting.
 set attempts {
     {1 {}}
     {1 {.options pivrel=0.05}}
     {1 {.options pivrel=0.2}}
     {1 {.options pivrel=0.1 rshunt=1e13}}
+    {1 {.options gmin=1e-11}}
 }
 
 # node voltages at the last point of an ascii raw file, device-internal nodes left out

@@ -183,6 +183,15 @@ psrr_100k_db = 17.300
 vtemp_psrr_1k_db = 61.200
 vtemp_psrr_100k_db = 23.900}}
 
+test post-psrr-stepped {a stepped operating point of an AC bench: the larger move of its check, 9.153 uV, is printed} -body {
+    lassign [post psrr psrr_stepped] code output
+    list $code $output
+} -result {0 {stepped_move_uv = 9.1530
+psrr_1k_db = 57.400
+psrr_100k_db = 17.300
+vtemp_psrr_1k_db = 61.200
+vtemp_psrr_100k_db = 23.900}}
+
 test post-idd-known {current as the bench wrote it} -body {
     lassign [post idd idd_known] code output
     list $code $output
