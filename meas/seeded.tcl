@@ -18,9 +18,9 @@ source [file join $here deck.tcl]
 namespace import ::kragap::deck::*
 
 # Tried in turn: whether the deck takes the seed's node sets, and solver settings;
-# the first is the fixture's own. The second took 12 of the 50 temperature sweeps
-# at slow_cold that the first let fall back near 125 C, where the next two took
-# none, so it comes before them. The last raises the junction gmin to 1e-11 S,
+# the first is the fixture's own. Of the 50 temperature sweeps at slow_cold, 11 fell
+# back with the first; the larger shunt took 9 of them and the two pivot settings
+# one, so the shunt comes second. The last raises the junction gmin to 1e-11 S,
 # which shifts VTEMP by about 0.15 mV at -40 C (doc/failures.rst): one sample's
 # temperature sweep at slow_cold fell back with every other setting.
 set attempts {
