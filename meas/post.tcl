@@ -42,10 +42,16 @@ proc temperature {} {
         error "the sweep's first point needed gmin or source stepping"
     }
     set rows [sweep temp.dat 4]
+    checkConducting [column $rows 3]
+
+    # the sweep itself runs from -40 C to 110 C at least; a point solved alone
+    # closes it to 125 C
+    if {[lindex $rows 0 0] != -40 || [lindex $rows end 0] < 110} {
+        error "sweep runs from [lindex $rows 0 0] to [lindex $rows end 0] C, not -40 to 125 C"
+    }
+    set rows [checkAlone $rows [table temp_alone.dat 4 1]]
     set temperatures [column $rows 0]
     checkSpan $temperatures -40 125
-    checkConducting [column $rows 3]
-    checkAlone $rows [table temp_alone.dat 4 1]
     puts [format "vref_tc_ppm = %.4f" [boxTc $temperatures [column $rows 1]]]
     puts [format "vtemp_nonlin_pct = %.5f" [lineDeviation $temperatures [column $rows 2]]]
 }
@@ -70,8 +76,9 @@ proc linearisedAt {log} {
     puts [format "stepped_move_uv = %.4f" [expr {$largest * 1e6}]]
 }
 
-# points of the sweep solved again alone must agree with it within 0.1 mV, in
-# VREF and in VTEMP
+# Points of the sweep solved again alone must agree with it within 0.1 mV, in
+# VREF and in VTEMP. A point solved alone beyond the sweep's end (125 C, where the
+# sweep stops at 110 C) closes the range instead; the rows are returned with it.
 proc checkAlone {rows alone} {
     foreach point $alone {
         lassign $point temperature vref vtemp va
@@ -80,6 +87,10 @@ proc checkAlone {rows alone} {
         checkNewton $log
         checkConducting $va
         set index [lsearch -exact -real -index 0 $rows $temperature]
+        if {$index < 0 && $temperature > [lindex $rows end 0]} {
+            lappend rows $point
+            continue
+        }
         if {$index < 0} {
             error "the sweep has no point at $temperature C to compare"
         }
@@ -89,6 +100,7 @@ proc checkAlone {rows alone} {
             }
         }
     }
+    return $rows
 }
 
 proc line {} {

@@ -138,6 +138,12 @@ test post-temp-first-missing {a sweep whose first point was not solved alone fai
     list $code [string match {*no simulator log*first.log*} $output]
 } -result {1 1}
 
+test post-temp-alone-closes {a sweep that stops at 110 C is closed by the point solved alone at 125 C} -body {
+    lassign [post temp temp_alone_closes] code output
+    list $code $output
+} -result {0 {vref_tc_ppm = 60.3045
+vtemp_nonlin_pct = 1.21149}}
+
 test post-temp-alone-held {a stepped 125 C point that Newton's method holds gives the figures of the plain one} -body {
     lassign [post temp temp_alone_held] code output
     list $code $output

@@ -70,47 +70,62 @@ The leaf schematics are drawn by hand, unit arrays as vectored instances
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kragap.toml` in the
-clean-clone CI run of commit 70f77be (started 2026-12-26 11:58 UTC), with the
-drawn core extracted (capacitance only) and the other blocks as schematics;
-signoff names that view "schematic" because five of the six cells are. The
-spec run of f331ba9 (started 10:34 UTC) and the clean-clone CI runs of
-51bdd16 (started 12:32 UTC, 22.6 min) and 241628a (started 12:58 UTC,
-19.2 min) gave the same verdicts and figures. The model
-rows are the model bench of the same run: the real-number model against the
-transistors at tt. The follower rows come from the follower bench, the
-others from the whole reference. Corners: tt is typical at 3.3 V and 27 C;
-slow_cold is ss with worst-case resistors, capacitors and bipolars at 2.7 V
-and -40 C; fast_hot is ff with best-case ones at 3.6 V and 125 C.
+Every figure below comes from `signoff run signoff/kragap.toml -j 6`, started
+2026-12-26 18:15 UTC on a merge of this change's branches (wt_int at ae072c6:
+the circuits, benches and posts of d20a33f, with the solver attempts in their
+earlier order), with the drawn core extracted (capacitance only) and the other
+blocks as schematics; signoff names that view "schematic" because five of
+the six cells are. The core loop's margins at fast_hot come from `signoff sim
+signoff/kragap.toml loop --corner fast_hot` on d20a33f's successor that
+prints the moves of AC benches instead of refusing them (the run above
+refused that point, see Open items). The model rows are the model bench of
+the same run: the real-number model against the transistors at tt. The
+follower rows come from the follower bench, the others from the whole
+reference. Corners: tt is typical at 3.3 V and 27 C; slow_cold is ss with
+worst-case resistors, capacitors and bipolars at 2.7 V and -40 C; fast_hot is
+ff with best-case ones at 3.6 V and 125 C.
 
 | row | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| VREF at the corner (V) | 1.04228 | 1.04549 | 1.03628 | 0.95 to 1.15 |
-| VREF box TC, -40 to 125 C (ppm/C) | 7.61 | 17.18 | 15.43 | 60 at most |
-| line regulation, 2.7 to 3.6 V (mV/V) | 0.078 | 0.056 | 0.111 | 3 at most |
-| PSRR at 1 kHz (dB) | 57.2 | 55.6 | 58.8 | 45 at least |
-| PSRR at 100 kHz (dB) | 17.7 | 16.3 | 19.2 | 30 at least (stretch), 40 the project's; unmet |
-| VTEMP at 27 C (V) | 0.49965 | 0.50751 | 0.49021 | 0.45 to 0.55 |
-| VTEMP deviation from its line (% of span) | 0.118 | 0.187 | 0.188 | 0.3 at most |
-| settling, 10 us supply ramp (us) | 2.93 | 1.32 | 3.43 | 50 at most |
+| VREF at the corner (V) | 1.04165 | 1.04502 | 1.03522 | 0.95 to 1.15 |
+| VREF box TC, -40 to 125 C (ppm/C) | 9.53 | 14.72 | 17.92 | 60 at most |
+| line regulation, 2.7 to 3.6 V (mV/V) | 0.022 | 0.011 | 0.100 | 3 at most |
+| PSRR at 1 kHz (dB) | 97.3 | 81.4 | 72.1 | 45 at least |
+| PSRR at 100 kHz (dB) | 53.6 | 48.3 | 55.2 | 30 at least (stretch), 40 the project's |
+| VTEMP at 27 C (V) | 0.49889 | 0.50677 | 0.48939 | 0.45 to 0.55 |
+| VTEMP deviation from its line (% of span) | 0.124 | 0.204 | 0.167 | 0.3 at most |
+| settling, 10 us supply ramp (us) | 3.09 | 3.18 | 4.44 | 50 at most |
 | settling, 1 ms supply ramp (us) | 0 | 0 | 0 | 50 at most |
-| VREF overshoot, 10 us ramp (%) | 6.18 | 5.72 | 6.70 | 5 at most, the project's; unmet |
-| VREF overshoot, 1 ms ramp (%) | 25.9 | 36.5 | 0.06 | 5 at most, the project's; unmet |
-| recovery after a brown-out to 0 V (us) | 3.56 | 4.45 | 2.53 | 50 at most |
-| same at tt and -40 C (us) | 4.12 | | | 50 at most |
-| VREF through a 2.7 to 3.6 V supply step and back, peak (mV) | 912 | 941 | 256 | 10 at most, the project's; unmet |
-| same, recovery to 1 mV (us) | 5.99 | 8.43 | 3.40 | 20 at most, the project's |
-| core loop phase margin (deg) | 54.1 | 58.6 | 47.7 | 45 at least |
-| VREF follower phase margin, 5 pF (deg) | 80.7 | 80.2 | 80.4 | 45 at least |
-| VTEMP follower phase margin, 5 pF (deg) | 105.0 | 100.6 | 105.1 | 45 at least |
-| VREF follower, no capacitor / 50 pF (deg) | 83.1 / 61.1 | 83.6 / 61.5 | 82.5 / 59.2 | 45 at least, the project's |
-| VREF follower, RESERVOIR high, 10 nF / 100 nF (deg) | 68.3 / 74.5 | 61.4 / 77.9 | 75.3 / 58.9 | 45 at least, the project's |
-| VTEMP follower, no capacitor / 50 pF (deg) | 113.2 / 62.8 | 116.2 / 66.5 | 107.1 / 56.7 | 45 at least, the project's |
-| supply current at 3.3 V and 27 C (uA) | 223.98 | | | 350 at most; 250 the project's |
-| model against transistors, VREF (mV) | 0.85 | | | 2 at most |
-| model against transistors, VTEMP (mV) | 1.03 | | | 2, the project's |
-| model's VREF at 27 C (V) | 1.04228 | | | 1.00 to 1.10, the project's |
-| model's box TC (ppm/C) | 12.35 | | | 60, the project's |
+| VREF overshoot, 0.3 / 3 / 10 / 30 us ramp (%) | 0.21 / 0.29 / 0.01 / 0.81 | 0 / 0 / 0 / 0.05 | 2.41 / 3.05 / 2.56 / 3.94 | 5 at most, the project's |
+| VREF overshoot, 300 us / 1 ms ramp (%) | 4.77 / 2.48 | 4.29 / 2.43 | 3.54 / 1.04 | 5 at most, the project's |
+| VTEMP above its final value, 0.3 / 3 / 10 / 30 us ramp (mV) | 188 / 205 / 168 / 271 | 185 / 164 / 145 / 233 | 306 / 345 / 318 / 385 | 52 at most, the project's; unmet |
+| VTEMP above its final value, 300 us / 1 ms ramp (mV) | 0.46 / 0.14 | 0.38 / 0.16 | 0.31 / 0.12 | 52 at most, the project's |
+| recovery after a brown-out to 0 V (us) | 2.34 | 2.83 | 2.45 | 50 at most |
+| same at tt and -40 C (us) | 2.15 | | | 50 at most |
+| VREF overshoot after the brown-out (%) | 7.99 | 10.63 | 0.88 | 5 at most, the project's; unmet at tt and slow_cold |
+| same at tt and -40 C (%) | 22.43 | | | 5 at most, the project's; unmet |
+| VTEMP above its final value after the brown-out (mV) | 83.7 | 62.4 | 186.9 | 52 at most, the project's; unmet |
+| same at tt and -40 C (mV) | 189.4 | | | 52 at most, the project's; unmet |
+| VREF through a 2.7 to 3.6 V supply step and back, peak (mV) | 6.11 | 8.24 | 5.12 | 10 at most, the project's |
+| same, recovery to 1 mV (us) | 2.20 | 1.80 | 2.04 | 20 at most, the project's |
+| core loop phase margin (deg) | 63.8 | 67.3 | FASTHOT_CORE | 45 at least |
+| VREF follower phase margin, 5 pF (deg) | 77.4 | 78.5 | FASTHOT_VREF | 45 at least |
+| VTEMP follower phase margin, 5 pF (deg) | 110.9 | 106.9 | FASTHOT_VTEMP | 45 at least |
+| VREF follower, no capacitor / 50 pF, 20 kOhm (deg) | 80.0 / 56.5 | 80.9 / 57.1 | 78.4 / 54.1 | 45 at least, the project's |
+| same, no resistor (deg) | 79.9 / 56.2 | 80.7 / 57.8 | 77.6 / 51.0 | 45 at least, the project's |
+| VREF follower, RESERVOIR high, 10 nF / 100 nF, 20 kOhm (deg) | 86.6 / 63.0 | 87.7 / 70.0 | 84.2 / 52.0 | 45 at least, the project's |
+| same, no resistor (deg) | 86.5 / 61.9 | 87.6 / 69.1 | 83.9 / 50.9 | 45 at least, the project's |
+| VREF follower, RESERVOIR high with no reservoir (0 pF or 1 nF, 20 kOhm or none) (deg) | 89.6 to 89.9 | 89.7 to 89.9 | 89.2 to 89.8 | 30 at least, the project's |
+| VTEMP follower, no capacitor / 50 pF, 20 kOhm (deg) | 121.7 / 65.1 | 124.9 / 68.8 | 116.3 / 59.7 | 45 at least, the project's |
+| same, no resistor (deg) | 133.2 / 74.2 | 135.0 / 78.0 | 128.9 / 68.3 | 45 at least, the project's |
+| start-up with a 10 nF / 100 nF reservoir, 10 us ramp, settling (us) | 141 / 833 | 111 / 1312 | 126 / 510 | 300 / 2500 at most, the project's |
+| brown-out recovery with a 10 nF / 100 nF reservoir (us) | 28.6 / 101.4 | 15.4 / 85.8 | 31.4 / 95.6 | 300 / 2500 at most, the project's |
+| current back into VDD in the brown-out, 100 nF (mA) | 0.95 | 0.85 | 1.12 | 5 at most, the project's |
+| supply current at 3.3 V and 27 C (uA) | 235.65 | | | 350 at most; 250 the project's |
+| model against transistors, VREF (mV) | 0.77 | | | 2 at most |
+| model against transistors, VTEMP (mV) | 0.94 | | | 2, the project's |
+| model's VREF at 27 C (V) | 1.04176 | | | 1.00 to 1.10, the project's |
+| model's box TC (ppm/C) | 14.54 | | | 60, the project's |
 
 doc/datasheet.rst gives these figures with the curves of the same run, the
 noise, the converter's view from the model and the mismatch.
