@@ -159,47 +159,59 @@ the same stepping limit (itl2=200).
 
 | output | RESERVOIR | load | phase margin, worst corner |
 |---|---|---|---|
-| VREF | low | 20 kOhm or more, 0 to 50 pF | 59.2 deg (50 pF, fast_hot) |
-| VREF | high | 20 kOhm or more, a reservoir of 10 to 100 nF | 58.9 deg (100 nF, fast_hot) |
-| VTEMP | | 20 kOhm or more, 0 to 50 pF | 56.7 deg (50 pF, fast_hot) |
+| VREF | low | 20 kOhm or more, or no resistor; 0 to 50 pF | 51.0 deg (50 pF, no resistor, fast_hot) |
+| VREF | high | 20 kOhm or more, or no resistor; a reservoir of 10 to 100 nF | 50.9 deg (100 nF, no resistor, fast_hot) |
+| VREF | high, reservoir missing | 0 pF or 1 nF | 89.2 deg (1 nF, fast_hot) |
+| VTEMP | | 20 kOhm or more, or no resistor; 0 to 50 pF | 59.7 deg (50 pF, 20 kOhm, fast_hot) |
 
 The margins come from the follower bench (`benches/blocks/buf_follower.sp`),
 which drives each follower as the top level does, biased by kragap_bias, in
-the CI run named above. RESERVOIR high puts a lag
-resistor in series with the VREF follower's Miller capacitor; without a
-reservoir the follower then oscillates, so the pin is tied high only where
-10 nF or more sits on VREF.
+the run named above. RESERVOIR high puts 520 ohm between the VREF follower's
+output stage and the pin and closes the follower's loop at the pin through
+4 MOhm and 20 pF, so a missing reservoir no longer makes it oscillate. The
+reservoir's series resistance from 0.1 to 3 ohm and its series inductance of
+10 and 30 nH moved no margin by more than 0.2 deg (`signoff sim
+signoff/kragap.toml buf --at cload=10n,100n --at esr=...` or `--at esl=...`
+at the three corners, on d20a33f's circuits). In that mode a load step is
+slow: 10 uA dips VREF by about 3.4 mV with a 100 nF reservoir at tt and it
+takes hundreds of microseconds to return (the datasheet's load-step run).
 
 ### Mismatch at slow, 2.7 V, over temperature
 
-| figure | 50 samples, whole sweep (CI, 70f77be) | 300 samples, -40, 27 and 125 C (`make mismatch-300`, 0eebe8f) |
+| figure | 50 samples, whole sweep (the run named above) | 300 samples, -40, 27 and 125 C (`make mismatch-300`, 0eebe8f) |
 |---|---|---|
-| VREF sigma at -40 C (mV) | 4.77 | 4.88 |
-| VREF sigma at 27 C (mV) | 5.53 | 5.83 |
-| VREF sigma at 125 C (mV) | 6.72 | 7.31 |
-| VTEMP sigma at 27 C (mV) | 6.80 | 6.71 |
-| box TC mean (ppm/C) | 19.63 | 19.42 |
-| box TC sigma (ppm/C) | 10.42 | 12.29 |
-| box TC mean + 3 sigma (ppm/C) | 50.89 | 56.27 |
-| largest box TC (ppm/C) | 42.15 | 67.1 |
-| samples above 60 ppm/C | 0 of 50 (0%, at most 5.82% with 95% confidence) | 5 of 300 (1.67%, at most 3.47% with 95% confidence) |
-| failed samples | 0 | 0 |
+| VREF sigma at -40 C (mV) | 5.58 | 4.88 |
+| VREF sigma at 27 C (mV) | 6.27 | 5.83 |
+| VREF sigma at 125 C (mV) | 7.30 | 7.31 |
+| VTEMP sigma at 27 C (mV) | 7.07 | 6.71 |
+| box TC mean (ppm/C) | 18.10 | 19.42 |
+| box TC sigma (ppm/C) | 9.13 | 12.29 |
+| box TC mean + 3 sigma (ppm/C) | 45.47 | 56.27 |
+| largest box TC (ppm/C) | 39.98 | 67.1 |
+| samples above 60 ppm/C | 0 of 49 (0%, at most 5.93% with 95% confidence) | 5 of 300 (1.67%, at most 3.47% with 95% confidence) |
+| failed samples | 1 (seed 37) | 0 |
 
 The 50 samples are those of the rows vref_sigma and vref_tc_mismatch in the
-CI run, summarised by meas/mismatch_summary.tcl. The 300 are the run of
-`make mismatch-300` at commit 0eebe8f (started 2026-12-25 15:11 UTC, 41
-min), on the earlier followers and R3; it was not run again on the present
-design. Both are untrimmed. The row vref_tc_mismatch is the project's own:
-it judges mean + 3 sigma against the specification's 60 ppm/C. A skewed
-distribution can hide its tail behind mean + 3 sigma, so each summary also
-gives the fraction of samples above 60 ppm/C with its one-sided 95% upper
-bound (Clopper and Pearson). Single dice above it wait for the single-point
-trim of R2.
+run named above, summarised by meas/mismatch_summary.tcl. In that run seed 37's
+temperature sweep fell back to a transient operating point with every solver
+setting then tried; run by hand with the junction gmin at 1e-11 S it needed
+no stepping at all, so that setting is now the last attempt. The 300 are the
+run of `make mismatch-300` at commit 0eebe8f (started 2026-12-25 15:11 UTC,
+41 min), on the earlier amplifier, followers and R3; it was not run again on
+the present design (about 300 CPU-minutes, which did not fit beside this
+change's CI runs). Both are untrimmed. The row vref_tc_mismatch is the
+project's own: it judges mean + 3 sigma against the specification's
+60 ppm/C. A skewed distribution can hide its tail behind mean + 3 sigma, so
+each summary also gives the fraction of samples above 60 ppm/C with its
+one-sided 95% upper bound (Clopper and Pearson). Single dice above it wait
+for the single-point trim of R2.
 
 ### Crossings
 
 `make crossings` at commit bcc598f (started 2026-12-26 12:20 UTC, 10 min; its
-circuits and benches equal those of 70f77be) ran the shortest bench of each block at the
+circuits and benches equal those of 70f77be, before the error amplifier
+referenced to VDD and the present followers; it was not run again on the
+present design) ran the shortest bench of each block at the
 17 crossings of crossings/crossings.toml, with the core extracted, and wrote
 build/crossings/crossings.md, which is the table below. A figure outside its
 row's limit would read "miss" and one within 10% of it "near". None misses.
@@ -236,20 +248,25 @@ the loop deck once failed.
 ### Open items
 
 signoff/pending lists every row not met and every part not built, and CI
-prints it. Every row of the specification is met. Open are the project's
-rows for a real rail: the supply step (912 to 941 mV against 10 mV), PSRR
-at 100 kHz (16 to 19 dB against 40 dB, and against the specification's
-stretch row of 30 dB) and the start-up overshoot (up to 6.7% on the 10 us
-ramp and 36.5% on the 1 ms ramp against 5%). All of them wait for an error
-amplifier whose output stage and Miller capacitor are referenced to VDD. One
-was designed and brought the step to 3.4 to 5.8 mV and PSRR at 100 kHz to
-54 to 57 dB, but at fast_hot its operating point is reached only by stepping
-or the transient fallback and its temperature sweep disagrees with the
-points solved alone, so it was taken back out (doc/failures.rst, "Error
-amplifier referenced to VDD, not landed"); its planted fault comes with it.
-The 300-sample mismatch was not run again on the present followers and R3.
-The single-point trim of R2 and its register are not part
-of this IP yet.
+prints it. Every row of the specification is met. The error amplifier
+referenced to VDD meets the rows for a real rail: the supply step (5.1 to
+8.2 mV against 10 mV) and PSRR at 100 kHz (48.3 to 55.2 dB against 40 dB and
+the specification's stretch row of 30 dB). VREF's start-up overshoot meets
+5% on every ramp from 0.3 us to 1 ms, with 4.77% at tt on the 300 us ramp the
+closest. Open are the brown-out's overshoot (7.99% at tt, 10.63% at
+slow_cold and 22.43% at tt and -40 C against 5%) and VTEMP's rise above its
+final value on fast ramps and after the brown-out (62 to 385 mV against
+52 mV): when the supply returns in under 30 us the core's current surges
+while PG lags VDD, so VTEMPI itself overshoots, and the followers pass it on.
+The PSRR and loop decks linearise at a stepped operating point at 125 C
+that sits up to 9 uV from the point that Newton's method holds; they print
+the move and are not refused for it. The box TC at tt and fast_hot rose with
+the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
+against 17.51 at slow_cold), because the landed amplifier's own offset drift
+had tilted VREF the right way at those corners (doc/failures.rst). The
+crossings and the 300-sample mismatch were not run again on the present
+design. The single-point trim of R2 and its register are not part of this
+IP yet.
 
 ## Layout of the core
 
