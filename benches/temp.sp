@@ -8,7 +8,7 @@ kragap temperature sweep
 * the sweep steps from point to point, and at reltol=1e-4 its points lagged the
 * circuit by up to 0.2 mV in VTEMP (doc/failures.rst)
 .options method=gear reltol=1e-5
-.param tend=110
+.param tend=125
 .csparam tstart={tstart}
 .csparam tend={tend}
 
@@ -17,14 +17,13 @@ vsupply supply 0 {vdd}
 * meas/post.tcl temp reads temp.dat: temperature, VREF, VTEMP, VA. Both sweeps start
 * from the operating point at tstart, which meas/seeded.tcl sets to the corner's
 * temperature or 100 C, whichever is lower, and step out 1 C at a time, each point
-* from the last, down to -40 C and up to tend. Above 110 C the kit's npn13G2 lets
-* Newton's method fail, and a sweep continued there fell back to a transient
-* operating point in some samples, so the sweep stops at 110 C and meas/seeded.tcl
-* solves 125 C alone, which closes the range. A first point reached by stepping or
+* from the last, down to -40 C and up to tend. A first point reached by stepping or
 * by the transient fallback would be carried along, so post.tcl refuses a log that
-* shows either. tstart appears twice; the reader keeps one. -40 C is solved alone
-* as well where the sweep does not start there, and post.tcl compares it with the
-* sweep.
+* shows either. tstart appears twice; the reader keeps one. meas/seeded.tcl solves
+* -40 and 125 C again alone where the sweep does not start there, and post.tcl
+* compares them with the sweep. A sweep stopped at 110 C and closed by the point
+* solved alone missed VREF's lowest point at tt (9.44 against 9.53 ppm/C), so the
+* sweep runs on to 125 C, where Newton's method is weakest.
 .control
 set num_threads=1
 set wr_singlescale

@@ -12,8 +12,11 @@ Three equal PMOS sources feed npn13G2 diodes of 24, 192 and 24 units. An error
 amplifier holds VA and VB equal, so the branch current is ΔVBE/R1, and
 VREF = VBE + (R2/R1)·ΔVBE and VTEMP = (R3/R1)·ΔVBE follow from resistor
 ratios. One rhigh unit in R3 straightens VTEMP. A start-up transistor pulls PG
-down until the core's current appears on NB. Two PMOS-input unity-gain
-followers buffer the outputs.
+down until the core's current appears on NB. The error amplifier is a folded
+cascode into a PMOS output stage whose Miller capacitor runs to PG, so PG
+follows VDD and a supply step leaves the core's sources their gate-source
+voltage. Two PMOS-input unity-gain followers buffer the outputs, each output
+stage biased from its own pair's summed current.
 
 Block diagram
 -------------
@@ -119,14 +122,17 @@ Operating conditions
      - pF
 
 The load range is held by the follower bench (``benches/blocks/buf_follower.sp``,
-rows ``vref_follower_margin``, ``vtemp_follower_margin`` and
-``vref_reservoir_margin``): 45 degrees of phase margin or more at every
-corner at both ends of each range. With RESERVOIR high and no reservoir the
-VREF follower oscillates (-75 degrees at tt with no capacitor, -37 at 50 pF,
-14 to 22 at 1 nF, in a deck by hand of that bench), so the pin may be tied
-high only where 10 nF or more sits on VREF. With RESERVOIR low it keeps 48
-degrees at 100 pF and 16 at 1 nF at tt, outside the stated range. The
-specification's rows are judged with 5 pF and RESERVOIR low.
+rows ``vref_follower_margin``, ``vtemp_follower_margin``,
+``vref_reservoir_margin``, their ``_open`` twins with no resistor, and
+``reservoir_missing_margin``): 45 degrees of phase margin or more at every
+corner at both ends of each range, with 20 kOhm and with no resistor, as a
+converter's reference pin draws no DC current. The reservoir is off-chip.
+With RESERVOIR high the follower's output stage sits behind 520 ohm and its
+loop closes at the pin, so with the reservoir missing (0 pF or 1 nF) it keeps
+89 degrees rather than oscillating; a reservoir's series resistance from 0.1
+to 3 ohm and series inductance of 10 and 30 nH moved no margin by more than
+0.2 degrees (run ESR below). The specification's rows are judged with 5 pF
+and RESERVOIR low.
 
 Runs
 ----
@@ -136,8 +142,7 @@ extraction (capacitance only, selft=0 restored on every npn13G2) is simulated
 with the other blocks as schematics, which signoff reports as a schematic
 view. Corners: tt is typical at 3.3 V and 27 C, slow_cold is ss with
 worst-case resistors, capacitors and bipolars at 2.7 V and -40 C, fast_hot is
-ff with best-case ones at 3.6 V and 125 C. The crossings are the 17 corners
-of crossings/crossings.toml.
+ff with best-case ones at 3.6 V and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -145,29 +150,43 @@ of crossings/crossings.toml.
    * - run
      - command
      - made
-   * - CI
-     - ``signoff run signoff/kragap.toml``
-     - clean clone at commit 70f77be, 2026-12-26 11:58 UTC, 21.8 min; the spec run of f331ba9 (10:34 UTC) and the clean clone at 51bdd16 (12:32 UTC, 22.6 min) gave the same figures
+   * - signoff
+     - ``signoff run signoff/kragap.toml -j 6``
+     - on a merge of the error amplifier's and the followers' branches (the
+       circuits of d20a33f), 2026-12-26 18:15 UTC, 44 min on 6 cores; its
+       loop deck at fast_hot was refused there and comes from run loop
+   * - loop
+     - ``signoff sim signoff/kragap.toml loop --corner fast_hot``
+     - at f55e17f, 2026-12-26, after the AC benches stopped refusing their
+       stepped operating point
+   * - drive
+     - ``make drive``
+     - at f55e17f, 2026-12-26
+   * - ESR
+     - ``signoff sim signoff/kragap.toml buf --at cload=10n,100n --at esr=0.1`` (and 1, 3; ``--at esl=10n``, 30n)
+     - on d20a33f's circuits, 2026-12-26, the three corners
    * - crossings
      - ``make crossings``
-     - at commit bcc598f, 2026-12-26 12:20 UTC, 10 min (README, Crossings); the electrical table does not fold it in
+     - at commit bcc598f, 2026-12-26 12:20 UTC, on the earlier amplifier and followers (README, Crossings)
    * - mismatch-300
      - ``make mismatch-300``
-     - at commit 0eebe8f, 2026-12-25 15:11 UTC, 41 min
+     - at commit 0eebe8f, 2026-12-25 15:11 UTC, on the earlier amplifier and followers
    * - noise
      - ``make noise``
-     - at commit 0eebe8f (README edits uncommitted), 2026-12-25 15:46 UTC, 7 min
+     - at commit 0eebe8f, 2026-12-25 15:46 UTC, on the earlier amplifier and followers
    * - model
      - ``make model`` and ``make ratio``
-     - at commit 0eebe8f, 2026-12-25 15:11 UTC, 35 min beside CI
+     - at commit 0eebe8f, 2026-12-25 15:11 UTC, beside the model rows of run signoff
 
 Electrical characteristics
 --------------------------
 
 Typical figures are at tt. Minimum and maximum are over tt, slow_cold and
-fast_hot in the CI run; the crossings are in README, and none of them
-misses a row. The noise figures come from the
-noise run, also on the earlier followers.
+fast_hot, three corners without mismatch: they are not guaranteed limits.
+The bipolar-resistor crossings widen the box TC to about 34 ppm/C (README,
+Crossings, on the earlier design), and mismatch spreads VREF with a sigma of
+6.3 mV at 27 C and VTEMP with 7.1 mV, 4.3 C at 1.66 mV/C (Mismatch below).
+The noise figures come from run noise, on the earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -178,175 +197,237 @@ noise run, also on the earlier followers.
      - typ
      - max
      - unit
-     - run, view
+     - run
    * - VREF
-     - 
-     - 1.0363
-     - 1.0423
-     - 1.0455
+     -
+     - 1.0352
+     - 1.0417
+     - 1.0450
      - V
-     - CI, schematic with the core extracted
+     - signoff
    * - VREF box TC
      - -40 to 125 C
-     - 
-     - 7.6
-     - 17.2
+     -
+     - 9.5
+     - 17.9
      - ppm/C
-     - CI, schematic with the core extracted
+     - signoff
    * - line regulation
      - 2.7 to 3.6 V
-     - 
-     - 0.078
-     - 0.111
+     -
+     - 0.022
+     - 0.100
      - mV/V
-     - CI, schematic with the core extracted
-   * - PSRR at 1 kHz
-     - 
-     - 55.6
-     - 57.2
-     - 
+     - signoff
+   * - PSRR of VREF at 1 kHz
+     -
+     - 72.1
+     - 97.3
+     -
      - dB
-     - CI, schematic with the core extracted
-   * - PSRR at 100 kHz (unmet)
+     - signoff
+   * - PSRR of VREF at 100 kHz
      - stretch limit 30 dB, project budget 40 dB
-     - 16.3
-     - 17.7
-     - 
+     - 48.3
+     - 53.6
+     -
      - dB
-     - CI, schematic with the core extracted
+     - signoff
+   * - PSRR of VTEMP at 1 kHz / 100 kHz
+     -
+     - 70.4 / 34.1
+     - 75.5 / 35.8
+     -
+     - dB
+     - signoff
    * - VTEMP
      - 27 C
-     - 0.4902
-     - 0.4996
-     - 0.5075
+     - 0.4894
+     - 0.4989
+     - 0.5068
      - V
-     - CI, schematic with the core extracted
+     - signoff
    * - VTEMP deviation from its line
      - -40 to 125 C, of span
-     - 
-     - 0.118
-     - 0.188
+     -
+     - 0.124
+     - 0.204
      - %
-     - CI, schematic with the core extracted
-   * - settling, 10 us supply ramp
-     - to 1% of VREF
-     - 
-     - 2.93
-     - 3.43
+     - signoff
+   * - VREF valid, from the ramp's start
+     - 10 us supply ramp, within 1%
+     -
+     - 11.3
+     - 13.2
      - us
-     - CI, schematic with the core extracted
-   * - settling, 1 ms supply ramp
-     - to 1% of VREF
-     - 
-     - 0.00
-     - 0.00
+     - signoff
+   * - lowest VDD with VREF valid
+     - 1 ms supply ramp, within 1%
+     - 1.60
+     - 1.81
+     - 1.95
+     - V
+     - signoff
+   * - settling after VDD reaches 2.7 V
+     - 10 us ramp, within 1%
+     -
+     - 3.09
+     - 4.44
      - us
-     - CI, schematic with the core extracted
-   * - VREF overshoot, 10 us supply ramp (unmet)
-     - above the operating point, budget 5%
-     - 
-     - 6.18
-     - 6.70
+     - signoff
+   * - settling after VDD reaches 2.7 V
+     - 1 ms ramp, within 1%
+     -
+     - 0
+     - 0
+     - us
+     - signoff
+   * - VREF overshoot
+     - ramps of 0.3 us to 1 ms, budget 5%
+     -
+     - 0.01 to 4.77
+     - 4.77
      - %
-     - CI, schematic with the core extracted
-   * - VREF overshoot, 1 ms supply ramp (unmet)
-     - above the operating point, budget 5%
-     - 
-     - 25.94
-     - 36.48
-     - %
-     - CI, schematic with the core extracted
+     - signoff
+   * - VTEMP above its final value (unmet)
+     - ramps of 0.3 to 30 us, budget 52 mV
+     -
+     - 168 to 271
+     - 385
+     - mV
+     - signoff
+   * - VTEMP above its final value
+     - ramps of 300 us and 1 ms
+     -
+     - 0.14 to 0.46
+     - 0.46
+     - mV
+     - signoff
    * - recovery after a brown-out to 0 V
      - to 1% of VREF
-     - 
-     - 3.56
-     - 4.45
+     -
+     - 2.34
+     - 2.83
      - us
-     - CI, schematic with the core extracted; max includes tt at -40 C
-   * - VREF through a supply step (unmet)
-     - 2.7 to 3.6 V and back, 1 us edges; budget 10 mV
-     - 
-     - 912
-     - 941
+     - signoff; max includes tt at -40 C
+   * - VREF overshoot after a brown-out (unmet)
+     - budget 5%
+     -
+     - 7.99
+     - 22.43
+     - %
+     - signoff; max at tt and -40 C
+   * - VTEMP above its final value after a brown-out (unmet)
+     - budget 52 mV
+     -
+     - 83.7
+     - 189.4
      - mV
-     - CI, schematic with the core extracted
+     - signoff; max at tt and -40 C
+   * - VREF through a supply step
+     - 2.7 to 3.6 V and back, 1 us edges; budget 10 mV
+     -
+     - 6.11
+     - 8.24
+     - mV
+     - signoff
    * - recovery from a supply step
      - to 1 mV of the operating point
-     - 
-     - 5.99
-     - 8.43
+     -
+     - 2.20
+     - 2.20
      - us
-     - CI, schematic with the core extracted
+     - signoff
    * - core loop phase margin
-     - 
-     - 47.7
-     - 54.1
-     - 58.6
+     -
+     - 59.7
+     - 63.8
+     - 67.3
      - deg
-     - CI, schematic with the core extracted
+     - signoff; fast_hot from run loop
    * - VREF follower phase margin
      - 20 kOhm and 5 pF, whole reference
-     - 80.2
-     - 80.7
-     - 80.7
+     - 75.7
+     - 77.4
+     - 78.5
      - deg
-     - CI, schematic with the core extracted
+     - signoff; fast_hot from run loop
    * - VTEMP follower phase margin
      - 20 kOhm and 5 pF, whole reference
-     - 100.6
-     - 105.0
-     - 105.1
+     - 106.9
+     - 110.9
+     - 110.9
      - deg
-     - CI, schematic with the core extracted
+     - signoff; fast_hot from run loop
    * - VREF follower phase margin
-     - 20 kOhm, 0 to 50 pF, RESERVOIR low
-     - 59.2
-     - 61.1
-     - 
+     - 0 to 50 pF, RESERVOIR low, 20 kOhm or none
+     - 51.0
+     - 56.5
+     -
      - deg
-     - CI, follower bench (typ at 50 pF)
+     - signoff, follower bench (typ at 50 pF)
    * - VREF follower phase margin
-     - 20 kOhm, 10 to 100 nF, RESERVOIR high
-     - 58.9
-     - 68.3
-     - 
+     - 10 to 100 nF, RESERVOIR high, 20 kOhm or none
+     - 50.9
+     - 63.0
+     -
      - deg
-     - CI, follower bench (typ at 10 nF)
+     - signoff, follower bench (typ at 100 nF)
    * - VTEMP follower phase margin
-     - 20 kOhm, 0 to 50 pF
-     - 56.7
-     - 62.8
-     - 
+     - 0 to 50 pF, 20 kOhm or none
+     - 59.7
+     - 65.1
+     -
      - deg
-     - CI, follower bench (typ at 50 pF)
+     - signoff, follower bench (typ at 50 pF)
+   * - start-up with a reservoir, from 2.7 V
+     - 10 nF / 100 nF, within 1%
+     -
+     - 141 / 833
+     - 126 / 1312
+     - us
+     - signoff; limits 300 / 2500 us
+   * - brown-out recovery with a reservoir
+     - 10 nF / 100 nF, within 1%
+     -
+     - 28.6 / 101.4
+     - 31.4 / 101.4
+     - us
+     - signoff; limits 300 / 2500 us
+   * - current back into VDD in a brown-out
+     - 100 nF reservoir
+     -
+     - 0.95
+     - 1.12
+     - mA
+     - signoff; limit 5 mA
+   * - VREF output current at 1 mV
+     - drawn / pushed in
+     - 111 / 66
+     - 145 / 105
+     -
+     - uA
+     - drive
+   * - VTEMP output current at 1 mV
+     - drawn / pushed in
+     - 29 / 270
+     - 38 / 344
+     -
+     - uA
+     - drive
    * - supply current
      - tt, 3.3 V, 27 C, loads included
-     - 
-     - 224
-     - 
+     -
+     - 235.7
+     -
      - uA
-     - CI, schematic with the core extracted
-   * - VREF noise density
-     - 1 kHz
-     - 406.8
-     - 461.1
-     - 535.0
-     - nV/√Hz
-     - noise, schematic with the core extracted
-   * - VREF noise
-     - 0.1 to 10 Hz
-     - 31.8
-     - 37.1
-     - 44.6
-     - uV rms
-     - noise, schematic with the core extracted
-   * - VREF noise
-     - 10 Hz to 100 kHz
-     - 90.9
-     - 99.7
-     - 111.6
-     - uV rms
-     - noise, schematic with the core extracted
+     - signoff
+
+VREF holds within 1% on a slow ramp once VDD reaches 1.81 V at tt (1.95 V at
+slow_cold, 1.60 V at fast_hot), so the settling row counts 0 us from 2.7 V; on
+that ramp VREF overshoots by 2.5% at most. On ramps faster than 30 us the
+core's current surges while PG lags VDD, and VTEMP passes 200 to 400 mV above
+its final value for a few microseconds.
 
 Mismatch
 --------
@@ -360,40 +441,39 @@ seeds 1 to 7 it read up to 1.1 ppm/C below the box of the whole sweep.
    :header-rows: 1
 
    * - figure
-     - 50 samples, whole sweep (run CI)
-     - 300 samples, three temperatures (run mismatch-300)
+     - 50 samples, whole sweep (run signoff)
+     - 300 samples, three temperatures (run mismatch-300, earlier design)
    * - VREF sigma at -40, 27 and 125 C (mV)
-     - 4.77, 5.53, 6.72
+     - 5.58, 6.27, 7.30
      - 4.88, 5.83, 7.31
    * - VREF mean at 27 C (mV)
-     - 1048.1
+     - 1047.5
      - 1048.2
-   * - VTEMP sigma at -40, 27 and 125 C (mV)
-     - 6.09, 6.80, 7.84
-     - 5.73, 6.71, 8.19
+   * - VTEMP sigma at 27 C (mV)
+     - 7.07 (4.3 C at 1.66 mV/C)
+     - 6.71
    * - VTEMP range at 27 C (mV)
-     - 490.5 to 523.9
+     - 488.3 to 523.1
      - 492.2 to 533.3
    * - box TC mean and sigma (ppm/C)
-     - 19.63, 10.42
+     - 18.10, 9.13
      - 19.42, 12.29
    * - box TC mean + 3 sigma (ppm/C)
-     - 50.89
+     - 45.47
      - 56.27
    * - samples above 60 ppm/C, with the 95% upper bound of their fraction
-     - 0 of 50 (0%, at most 5.82%); largest 42.15
+     - 0 of 49 (0%, at most 5.93%); largest 39.98
      - 5 of 300 (1.67%, at most 3.47%); largest 67.1
    * - failed samples
-     - 0
+     - 1 (seed 37, its sweep fell back with every solver setting then tried)
      - 0
 
-The 50 samples are those of the clean-clone CI run of 70f77be; the 300 were
-run at 0eebe8f, on the earlier followers and R3, and not again since. The
-project's own row vref_tc_mismatch judges the mean + 3 sigma of the box TC
-against the specification's 60 ppm/C, and both sets meet it. Because the
-distribution is skewed, the fraction of dice above 60 ppm/C is given with
-its one-sided 95% upper bound (Clopper and Pearson); the dice above it wait
-for the single-point trim of R2, which is not part of this IP.
+The 300 samples were run at 0eebe8f, on the earlier amplifier, followers and
+R3, and not again since. The project's own row vref_tc_mismatch judges the
+mean + 3 sigma of the box TC against the specification's 60 ppm/C. Because
+the distribution is skewed, the fraction of dice above 60 ppm/C is given with
+its one-sided 95% upper bound (Clopper and Pearson); on the earlier design 5
+of 300 exceeded it, which waits for the single-point trim of R2.
 
 Noise
 -----
@@ -532,35 +612,43 @@ row (signoff's faults check).
 Typical curves
 --------------
 
-The curves below were drawn by doc/plots.py from the tables that the benches
-of the clean-clone CI run of 70f77be wrote (``make plots
-PLOTS_RUN=build/signoff/kragap/spec`` of that run), with the 50 mismatch
-samples of the same run (``meas/mismatch_summary.tcl`` into
-``build/mismatch_cold/samples.csv``), except the converter's code and the
-mismatch histograms, which come from ``build/ratio/ratio.dat`` of run model
-and ``build/mismatch_300/samples.csv`` of run mismatch-300, both at 0eebe8f
-on the earlier followers and R3. Each picture names its sources at its foot.
+The curves below were drawn by doc/plots.py (``make plots`` with PLOTS_RUN
+set to the run's spec folder, and the 49 mismatch samples of the same run
+from ``meas/mismatch_summary.tcl``) from the tables that the benches of run
+signoff wrote, with the loop deck at fast_hot of run loop. The converter's
+code and the mismatch histograms come from ``build/ratio/ratio.dat`` of run
+model and ``build/mismatch_300/samples.csv`` of run mismatch-300, both at
+0eebe8f on the earlier design, and were not drawn again. Each picture names
+its sources at its foot.
 
 VREF against temperature at the three corners, with the lowest and highest
-VREF of the 50 mismatch samples at -40, 27 and 125 C (run CI):
+VREF of the 49 mismatch samples at -40, 27 and 125 C (run signoff):
 
 .. image:: plots/vref_temp.png
 
 VTEMP against temperature, and its deviation from its best straight line in
-percent of its span (run CI):
+percent of its span (run signoff):
 
 .. image:: plots/vtemp_temp.png
 
 The converter's code 256·VTEMP/VREF from the model, as its deviation from the
-straight line fitted at 3.3 V, at each supply from 2.7 to 3.6 V (run model):
+straight line fitted at 3.3 V, at each supply from 2.7 to 3.6 V (run model,
+earlier design):
 
 .. image:: plots/ratio_error.png
 
-Supply rejection at VREF (run CI):
+Supply rejection at VREF and at VTEMP (run signoff). Both fall from a few
+hundred kilohertz, where the loops run out of gain, to a minimum between 2
+and 5 MHz of about 20 dB at VREF and 14 dB at VTEMP, and rise again above
+10 MHz. VTEMP's rejection starts to fall from a few hundred hertz: it is 70
+to 76 dB at 1 kHz and 34 to 37 dB at 100 kHz. A converter that samples either
+output should keep supply ripple above 300 kHz small, or, for VREF, use the
+reservoir:
 
 .. image:: plots/psrr.png
 
-Loop gain and phase of the core loop and of both followers (run CI):
+Loop gain and phase of the core loop and of both followers (run signoff,
+fast_hot from run loop):
 
 .. image:: plots/loop_core.png
 
@@ -569,22 +657,25 @@ Loop gain and phase of the core loop and of both followers (run CI):
 .. image:: plots/loop_vtemp.png
 
 VREF through a supply step from 2.7 to 3.6 V and back with 1 us edges, from
-the operating point at 2.7 V (run CI). The falling edge switches the core's
-sources off for a few microseconds, because PG holds its voltage against VSS;
-the project's budget of 10 mV is unmet (Open items):
+the operating point at 2.7 V (run signoff). PG follows VDD through the
+error amplifier's output stage, so the step moves VREF by 5 to 8 mV:
 
 .. image:: plots/supply_step.png
 
-VREF at start-up on a 10 us and a 1 ms supply ramp from 0 V (run CI). VREF
-overshoots while the supply ramps, by up to 6.7% on the 10 us ramp and 36.5%
-on the 1 ms ramp at slow_cold, where below 2 V of supply the sources run open
-while the error amplifier has no headroom; the project's budget of 5% is
-unmet. Settling is counted from the supply reaching 2.7 V:
+VREF and VTEMP at start-up on a 10 us and a 1 ms supply ramp from 0 V (run
+signoff). Settling is counted from the supply reaching 2.7 V; on the 1 ms
+ramp VREF is valid from 1.6 to 1.95 V of supply:
 
 .. image:: plots/startup.png
 
+VREF's overshoot and VTEMP's rise above their final values against the
+supply's ramp time (run signoff). VREF stays within 5% on every ramp; VTEMP
+misses its 52 mV on ramps of 30 us and faster:
+
+.. image:: plots/overshoot.png
+
 Histograms of VREF at 27 C and of the box TC over 300 samples at slow_cold
-(run mismatch-300):
+(run mismatch-300, earlier design):
 
 .. image:: plots/mismatch_hist.png
 
@@ -599,11 +690,11 @@ Open items
 ----------
 
 Every row of the specification is met. The project's rows for a real rail
-are unmet: VREF moves by 256 to 941 mV through a supply step from 2.7 to
-3.6 V and back (budget 10 mV), PSRR at 100 kHz is 16.3 to 19.2 dB (the
-specification's stretch row asks 30 dB, the project 40 dB), and VREF
-overshoots by up to 6.7% on the 10 us ramp and 36.5% on the 1 ms ramp
-(budget 5%), all in run CI. PG, the output of a Miller-compensated NMOS
-stage, holds its voltage against VSS; an error amplifier referenced to VDD
-was designed and reached 3.4 to 5.8 mV and 54 to 57 dB, but was not landed
-(README, Open items).
+are met too: the supply step moves VREF by 5.1 to 8.2 mV, PSRR at 100 kHz is
+48.3 to 55.2 dB, and VREF overshoots by 5% or less on every ramp from 0.3 us
+to 1 ms. Unmet are VREF's overshoot after a brown-out (7.99% at tt, 10.63% at
+slow_cold, 22.43% at tt and -40 C against 5%) and VTEMP's rise above its
+final value on fast ramps and after a brown-out (62 to 385 mV against
+52 mV), all in run signoff. The box TC at tt and fast_hot is higher than
+with the earlier amplifier (9.5 and 17.9 against 7.4 and 15.2 ppm/C), well
+inside 60 ppm/C.

@@ -45,7 +45,7 @@ proc temperature {} {
     checkConducting [column $rows 3]
 
     # the sweep itself runs from -40 C to 110 C at least; a point solved alone
-    # closes it to 125 C
+    # beyond its end closes it to 125 C
     if {[lindex $rows 0 0] != -40 || [lindex $rows end 0] < 110} {
         error "sweep runs from [lindex $rows 0 0] to [lindex $rows end 0] C, not -40 to 125 C"
     }
@@ -77,8 +77,8 @@ proc linearisedAt {log} {
 }
 
 # Points of the sweep solved again alone must agree with it within 0.1 mV, in
-# VREF and in VTEMP. A point solved alone beyond the sweep's end (125 C, where the
-# sweep stops at 110 C) closes the range instead; the rows are returned with it.
+# VREF and in VTEMP. A point solved alone beyond the sweep's end (a sweep stopped
+# short of 125 C) closes the range instead; the rows are returned with it.
 proc checkAlone {rows alone} {
     foreach point $alone {
         lassign $point temperature vref vtemp va
