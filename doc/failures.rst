@@ -1046,3 +1046,41 @@ VTEMP does the same (0.635 V against 0.390 V).
 
 *Fix:* none in the error amplifier or the start-up's release. The rows
 brownout_overshoot_cold and the VTEMP overshoot rows stay with the followers.
+
+Temperature sweep stopped at 110 C missed VREF's lowest point
+-------------------------------------------------------------
+*Seen:* with the sweep stopped at 110 C and closed by the point solved alone
+at 125 C (to keep it out of the region where Newton's method fails on the
+kit's npn13G2), the box TC at tt read 9.44 ppm/C against 9.53 from the whole
+sweep (``signoff sim signoff/kragap.toml temp --samples 0`` at the three
+corners, on the circuits of d20a33f), and VTEMP's deviation at fast_hot 0.195%
+against 0.167%.
+
+*Cause:* VREF's lowest point at tt lies at 122 C, where it turns up again
+with the junctions' leakage, so the gap from 111 to 124 C held an extreme of
+the box.
+
+*Fix:* the sweep runs on to 125 C. The solver attempts instead take the
+larger shunt second, which took 9 of the 11 sweeps at slow_cold that fell
+back near 125 C, and a junction gmin of 1e-11 S last, which took the one
+that every other setting left (seed 37).
+
+Reservoir mode's load step slowed by the isolation resistor
+-----------------------------------------------------------
+*Seen:* ``signoff sim datasheet/datasheet.toml load_step --corner tt --at
+cref=10n,100n`` on f55e17f: a 10 uA load step on VREF with a 10 nF reservoir
+dips VREF by 4.89 mV and takes 164 us to return within 1 mV; with 100 nF it
+dips by 3.4 mV 90 us after the step and is still 1.3 mV low when the load is
+released 200 us later, so the post refuses the record as never recovered.
+With the earlier lag compensation, a converter's run at tt had seen dips of
+0.21 to 0.30 mV that returned to 1/e in 11 to 13 us.
+
+*Cause:* in the reservoir mode the output stage drives the pin through
+520 ohm (RISO), and the loop that removes RISO's drop closes through 4 MOhm
+and 20 pF, so the load current's drop across RISO decays with a time
+constant of tens to hundreds of microseconds.
+
+*Fix:* none yet. The mode is stable with and without its reservoir; a faster
+correction of RISO's drop (a smaller RF·CF with the margins kept, or a
+smaller RISO with the missing-reservoir margin kept) is open, and the
+datasheet states the load step as it is.

@@ -173,8 +173,8 @@ reservoir's series resistance from 0.1 to 3 ohm and its series inductance of
 10 and 30 nH moved no margin by more than 0.2 deg (`signoff sim
 signoff/kragap.toml buf --at cload=10n,100n --at esr=...` or `--at esl=...`
 at the three corners, on d20a33f's circuits). In that mode a load step is
-slow: 10 uA dips VREF by about 3.4 mV with a 100 nF reservoir at tt and it
-takes hundreds of microseconds to return (the datasheet's load-step run).
+slow: 10 uA dips VREF by 4.89 mV with 10 nF and 3.4 mV with 100 nF at tt,
+and VREF takes 164 us or more to return (`make load-step` at f55e17f).
 
 ### Mismatch at slow, 2.7 V, over temperature
 
@@ -258,7 +258,10 @@ slow_cold and 22.43% at tt and -40 C against 5%) and VTEMP's rise above its
 final value on fast ramps and after the brown-out (62 to 385 mV against
 52 mV): when the supply returns in under 30 us the core's current surges
 while PG lags VDD, so VTEMPI itself overshoots, and the followers pass it on.
-The PSRR and loop decks linearise at a stepped operating point at 125 C
+In the reservoir mode a 10 uA load step dips VREF by 4.89 mV with 10 nF and
+3.4 mV with 100 nF and takes 164 us or more to return, because the output
+stage drives the pin through 520 ohm and the loop that removes that drop is
+slow (doc/failures.rst). The PSRR and loop decks linearise at a stepped operating point at 125 C
 that sits up to 9 uV from the point that Newton's method holds; they print
 the move and are not refused for it. The box TC at tt and fast_hot rose with
 the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
