@@ -701,7 +701,8 @@ inside 60 ppm/C.
 
 In the reservoir mode a load step is slow: 10 uA dips VREF by 4.89 mV with
 10 nF and returns within 1 mV in 164 us, and by 3.4 mV with 100 nF, still
-1.3 mV low 200 us later (``make load-step`` at tt, f55e17f; doc/failures.rst).
+1.3 mV low 200 us later (``signoff sim datasheet/datasheet.toml load_step
+--corner tt`` at f55e17f; doc/failures.rst).
 A converter that draws its charge in bursts sees VREF sag by its average
 current times 520 ohm for that long, which the 8-bit converter's 4 mV LSB
 tolerates only for currents of a few microamperes.

@@ -174,7 +174,7 @@ reservoir's series resistance from 0.1 to 3 ohm and its series inductance of
 signoff/kragap.toml buf --at cload=10n,100n --at esr=...` or `--at esl=...`
 at the three corners, on d20a33f's circuits). In that mode a load step is
 slow: 10 uA dips VREF by 4.89 mV with 10 nF and 3.4 mV with 100 nF at tt,
-and VREF takes 164 us or more to return (`make load-step` at f55e17f).
+and VREF takes 164 us or more to return (`signoff sim datasheet/datasheet.toml load_step --corner tt` at f55e17f).
 
 ### Mismatch at slow, 2.7 V, over temperature
 
