@@ -600,10 +600,10 @@ corner, never to VREF(T) of the whole reference. Icarus runs it.
 The model's VREF falls below the transistors' at both ends of the range, by
 0.24 mV at -40 C and 0.80 mV at 125 C, and within 0.1 mV between -10 and
 80 C. The cause of the hot end's share was not isolated. The fitted values
-above are those of run model at 0eebe8f; the model bench of the CI run of
-70f77be, on the present followers and R3, meets its rows at 0.85 mV (VREF)
-and 1.03 mV (VTEMP), with the model's VREF at 1.04228 V and its box TC at
-12.35 ppm/C. ``tests/faults/r2_count_slip.patch`` gives R2 the unit count of
+above are those of run model at 0eebe8f, on the earlier design; the model
+bench of run signoff, on the present amplifier and followers, meets its rows
+at 0.77 mV (VREF) and 0.94 mV (VTEMP), with the model's VREF at 1.04176 V and
+its box TC at 14.54 ppm/C. ``tests/faults/r2_count_slip.patch`` gives R2 the unit count of
 R3 (161 units) in the schematic and the layout alike; LVS still matches, and
 the model's box TC reads 76.4 ppm/C (``signoff sim signoff/kragap.toml model
 --corner tt`` on a copy with the patch applied, at 70f77be), which fails its
