@@ -360,7 +360,7 @@ signoff/pending.
 
 | configuration | what it signs off |
 |---|---|
-| signoff/kragap.toml | the whole reference against the specification's locked rows, with the project's rows for the brown-out, the mismatch TC and the planted start-up fault |
+| signoff/kragap.toml | the whole reference against the specification's locked rows, with the project's rows for a real rail (supply step, PSRR at 100 kHz, overshoot on every ramp and after a brown-out), the load range and the reservoir mode, the model and the mismatch TC, and four planted faults (start-up kick, R2's unit count, the reservoir switch's gate, the error amplifier's Miller capacitor) |
 | signoff/kragap_core.toml | the drawn core: DRC, LVS, its extraction and VREF at every corner, with the planted layout fault |
 | signoff/kragap_crossings.toml | the project's rows at the crossings |
 
