@@ -366,47 +366,38 @@ signoff/pending.
 
 ### CI time
 
-The last clean-clone CI run, of 241628a (started 2026-12-26 12:58 UTC, 8
-cores, nothing else running), took 19.2 minutes (1154 s): its spec rows 12.7
-minutes and its faults 4.8, with the slowest benches temp (58.5
-CPU-minutes, 53 runs), op (7.1, 56 runs), startup_slow (4.0), brownout (3.2)
-and supply_step (2.8). The run of 70f77be (started 11:58 UTC) took 21.8
-minutes: signoff/kragap.toml's spec rows
-14.4 minutes and its three planted faults 5.6, the core's configuration 0.7,
-the crossings' 1.0, the build and the tests the rest. The table gives each
-bench's CPU time in that run, from the start and end of each run folder,
-beside the figures of a clean-clone CI run of ae2e638 (30.9 minutes, 181
-CPU-minutes).
+The last clean-clone CI run, of 11836eb (started 2026-12-26 19:09 UTC, 8
+cores, nothing else running), passed with exit 0 in 46.8 minutes (2809 s)
+and 287.6 CPU-minutes: 186 of 186 tcltest cases, `make sim`,
+signoff/kragap.toml OPEN with exactly the six rows of signoff/pending
+failing (its spec rows 35.3 minutes, its four planted faults, all caught,
+8.3), kragap_core and kragap_crossings PASS. That is over both of CI's
+budgets, 30 minutes on 8 cores and 200 CPU-minutes; on a 2-core machine it
+would pass two hours. The table gives each bench's time in that run, summed
+over its run folders from their start to their end with eight running at
+once, beside the clean-clone CI run of 70f77be (21.8 minutes).
 
-| bench | runs | CPU-minutes, ae2e638 | CPU-minutes, 70f77be |
+| bench | runs | minutes, 11836eb | CPU-minutes, 70f77be |
 |---|---|---|---|
-| op | 56 | 85 | 7.6 |
-| temp | 53 | 42 | 66.2 |
-| psrr | 3 | 8.3 | 1.1 |
-| brownout | 4 | 6.9 | 3.9 |
-| startup_slow | 3 | 6.2 | 4.6 |
-| startup_fast | 3 | | 3.1 |
-| loop | 3 | 5.6 | 1.7 |
-| model | 1 | 5.5 | 1.8 |
-| supply_step | 3 | | 3.7 |
-| line | 3 | | 1.3 |
-| idd | 1 | | 0.6 |
-| buf (follower bench) | 12 | | 0.1 |
-| whole spec group | | | 95.8 |
+| temp | 53 | 150.7 | 66.2 |
+| startup_fast | 18 | 31.8 | 3.1 |
+| op | 56 | 24.6 | 7.6 |
+| brownout | 10 | 16.5 | 3.9 |
+| startup_slow | 6 | 14.3 | 4.6 |
+| supply_step | 3 | 6.3 | 3.7 |
+| loop | 3 | 5.0 | 1.7 |
+| model | 1 | 3.7 | 1.8 |
+| psrr | 3 | 2.9 | 1.1 |
+| line | 3 | 2.8 | 1.3 |
+| idd | 1 | 1.4 | 0.6 |
 
-The operating points now converge by Newton's method from the seed's node
-sets (doc/failures.rst, "Operating points reached only by stepping: the
-dummy npn units"), which took the op bench from 85 to 7.6 CPU-minutes and
-the loop deck from 159 to 17 s at tt. The temperature bench grew: its sweep
-runs at reltol=1e-5, and its far end is solved again alone from its own
-power-up, because at 1e-4 the sweep lagged the circuit by 0.2 mV. It is the
-largest share left: each sample at slow_cold spends about 18 s on its seed at
--40 C, 30 s on the sweep and 25 s on the point at 125 C, where Newton's
-method still fails from the node sets and source stepping finishes. The
-other levers weighed, fewer operating points in the loop and PSRR decks and
-one deck for the samples of both mismatch rows, were left alone: with
-operating points of about a second they would save under a CPU-minute and
-about 7 CPU-minutes.
+The temperature bench's 50 samples at slow_cold are most of it: each spends
+about 17 s on its seed, 50 s on the sweep, 17 s on the seed at 125 C and
+15 s on the point solved alone, and 11 of the 50 fall back near 125 C with
+the first solver setting and cost a second sweep. The rows added here for
+the ramps and the reservoir mode add about 40 minutes of runs. Bringing CI
+back under its budgets is open: a sweep stopped at 110 C would save the
+fallbacks but missed VREF's lowest point at tt (doc/failures.rst).
 
 datasheet/datasheet.toml holds the benches of the datasheet's figures that no
 row of the specification covers, the output noise and the 300-seed mismatch.
