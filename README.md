@@ -268,8 +268,9 @@ the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
 against 17.51 at slow_cold), because the landed amplifier's own offset drift
 had tilted VREF the right way at those corners (doc/failures.rst). The
 crossings and the 300-sample mismatch were not run again on the present
-design. The single-point trim of R2 and its register are not part of this
-IP yet.
+design. CI took 46.8 minutes and 287.6 CPU-minutes, over its budgets of 30
+minutes and 200 CPU-minutes (CI time below). The single-point trim of R2 and
+its register are not part of this IP yet.
 
 ## Layout of the core
 
@@ -400,7 +401,8 @@ back under its budgets is open: a sweep stopped at 110 C would save the
 fallbacks but missed VREF's lowest point at tt (doc/failures.rst).
 
 datasheet/datasheet.toml holds the benches of the datasheet's figures that no
-row of the specification covers, the output noise and the 300-seed mismatch.
+row of the specification covers: the output noise, the 300-seed mismatch, the
+followers' output drive and the load step with a reservoir.
 CI does not run it. Each mismatch summary lists every failed seed with its
 reason, and its box TC spans the temperatures that its bench simulated. The
 300-seed bench solves only -40, 27 and 125 C, each at the end of an eight-step
