@@ -110,7 +110,7 @@ C {lab_pin.sym} -240 -100 0 0 {name=p23 sig_type=std_logic lab=NC}
 N -180 -100 -160 -100 {lab=VSS}
 C {lab_pin.sym} -160 -100 0 1 {name=p24 sig_type=std_logic lab=VSS}
 T {cascode, 1u: with 2u the 125 c operating point came from source stepping} -150 -140 0 0 0.2 0.2 {}
-T {and lay 5 uV in vtemp from the circuit's own} -150 -120 0 0 0.2 0.2 {}
+T {and newton's method moved vtemp 5 uV from it} -150 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M6
 l=1u
 w=10u
@@ -208,7 +208,7 @@ N 1020 -700 1040 -700 {lab=VDD}
 C {lab_pin.sym} 1040 -700 0 1 {name=p48 sig_type=std_logic lab=VDD}
 T {four bias units in triode: no pull-up while the core is off} 1050 -740 0 0 0.2 0.2 {}
 T {with eight, the 125 c operating point was reached only by source stepping and lay 7 uV} 1050 -760 0 0 0.2 0.2 {}
-T {in vtemp from the circuit's own at slow_cold} 1050 -780 0 0 0.2 0.2 {}
+T {in vtemp from where newton's method took it at slow_cold} 1050 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=M9
 l=4u
 w=20u
