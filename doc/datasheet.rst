@@ -3,10 +3,11 @@ kragap datasheet
 
 kragap is a buffered bandgap voltage reference with a PTAT temperature output
 for IHP SG13G2. VREF sits near 1.042 V and VTEMP rises by 1.66 mV/C through
-0.500 V at 27 C. Each output drives 20 kOhm or more with up to 50 pF, and
-VREF also a reservoir of 10 to 100 nF (pin RESERVOIR high), from a 2.7 to
-3.6 V supply over -40 to 125 C. The reference serves an 8-bit converter
-that reads VTEMP against VREF. The part is untrimmed.
+0.500 V at 27 C. Each output drives 20 kOhm or more with up to 50 pF (VREF
+5 pF or more when it drives no resistor), and VREF also a reservoir of 10 to
+100 nF (pin RESERVOIR high), from a 2.7 to 3.6 V supply over -40 to 125 C.
+The reference serves an 8-bit converter that reads VTEMP against VREF. The
+part is untrimmed.
 
 Three equal PMOS sources feed npn13G2 diodes of 24, 192 and 24 units. An error
 amplifier holds VA and VB equal, so the branch current is ΔVBE/R1, and
@@ -77,10 +78,10 @@ Pins
      - input, static
      - VSS or VDD
      - VSS - 0.3 to VDD + 0.3 V
-     - low (below 0.2·VDD) for 0 to 50 pF on VREF, high (above 0.8·VDD) for
-       an off-chip reservoir of 10 to 100 nF on VREF; a CMOS inverter of
-       1u/0.5u devices reads it, so it must be tied, never left open, and is
-       not meant to change while the part runs
+     - low (below 0.2·VDD) for up to 50 pF on VREF (Operating conditions),
+       high (above 0.8·VDD) for an off-chip reservoir of 10 to 100 nF on
+       VREF; a CMOS inverter of 1u/0.5u devices reads it, so it must be
+       tied, never left open, and is not meant to change while the part runs
 
 The absolute ranges are those of the pins' junctions: beyond them the
 drain-to-well diodes of the output stages, or the inverter's, conduct. No
@@ -112,6 +113,10 @@ Operating conditions
      - 0
      - 50
      - pF
+   * - capacitance on VREF with no resistive load, RESERVOIR low
+     - 5
+     - 50
+     - pF
    * - reservoir capacitance on VREF, RESERVOIR high
      - 10
      - 100
@@ -124,9 +129,12 @@ Operating conditions
 The load range is held by the follower bench (``benches/blocks/buf_follower.sp``,
 rows ``vref_follower_margin``, ``vtemp_follower_margin``,
 ``vref_reservoir_margin``, their ``_open`` twins with no resistor, and
-``reservoir_missing_margin``): 45 degrees of phase margin or more at every
-corner at both ends of each range, with 20 kOhm and with no resistor, as a
-converter's reference pin draws no DC current. The reservoir is off-chip.
+``reservoir_missing_margin``): 45 degrees of phase margin or more at tt,
+slow_cold and fast_hot with 0 and 50 pF (10 and 100 nF with RESERVOIR high),
+with 20 kOhm and with no resistor, as a converter's reference pin draws no DC
+current. With neither a resistor nor a capacitor on VREF the follower
+oscillates at ss, 3.6 V and -40 C, so VREF needs 5 pF or more when it drives
+no resistor. The reservoir is off-chip.
 With RESERVOIR high the follower's output stage sits behind 520 ohm and its
 loop closes at the pin, so with the reservoir missing (0 pF or 1 nF) it keeps
 89 degrees rather than oscillating; a reservoir's series resistance from 0.1
@@ -186,7 +194,6 @@ fast_hot, three corners without mismatch: they are not guaranteed limits.
 The bipolar-resistor crossings widen the box TC to about 34 ppm/C (README,
 Crossings, on the earlier design), and mismatch spreads VREF with a sigma of
 6.3 mV at 27 C and VTEMP with 7.1 mV, 4.3 C at 1.66 mV/C (Mismatch below).
-The noise figures come from run noise, on the earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -478,10 +485,14 @@ of 300 exceeded it, which waits for the single-point trim of R2.
 Noise
 -----
 
-Output noise from ``.noise`` with both outputs loaded as in the application
-(run noise). The error amplifier's input pair sets most of the flicker noise;
-the rppd strings make thermal noise in the kit's models and add 6% of the
-power at 1 kHz.
+Measured on the earlier error amplifier and followers (run noise). The
+present design is noisier at every corner and in every band, and its own
+figures are not given here.
+
+The table is output noise from ``.noise`` with both outputs loaded as in the
+application. On that design the error amplifier's input pair set most of the
+flicker noise, and the rppd strings, which make thermal noise in the kit's
+models, added 6% of the power at 1 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -522,9 +533,9 @@ power at 1 kHz.
      - 48.7
      - 122.0
 
-At 1 Hz at tt the error amplifier's input pair gives about 61% of VREF's noise
-power and the core's PMOS sources 23%. The rms noise from 0.1 to 10 Hz is
-below 0.05 mV at every corner, a hundredth of the converter's 4 mV LSB.
+At 1 Hz at tt the error amplifier's input pair gave about 61% of VREF's noise
+power and the core's PMOS sources 23%, on that design. The rms noise from 0.1
+to 10 Hz is far below the converter's 4 mV LSB.
 
 Converter view
 --------------
@@ -553,10 +564,10 @@ corner, never to VREF(T) of the whole reference. Icarus runs it.
    * - figure
      - value at tt (run model)
      - limit
-   * - largest |model - transistors| of VREF, -40 to 125 C
+   * - largest difference of VREF between model and transistors, -40 to 125 C
      - 0.80 mV, at 125 C
      - 2 mV (specification)
-   * - largest |model - transistors| of VTEMP, -40 to 125 C
+   * - largest difference of VTEMP between model and transistors, -40 to 125 C
      - 0.88 mV, at 125 C
      - 2 mV (project)
    * - model's VREF at 27 C

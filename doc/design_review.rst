@@ -361,3 +361,9 @@ or run that covers it.
      - M9 of 20u by 4u, so that the mirror's output node tracks its input
        node; the offset moves by 0.027 mV or less.
      - ``temp`` at every corner
+   * - 37
+     - VREF with neither resistor nor capacitor oscillates near 30 MHz at
+       ss, 3.6 V, -40 C, inside the load range.
+     - an allowed load oscillates
+     - VREF needs 5 pF or more without a resistor.
+     - follower deck by hand (Design failures)

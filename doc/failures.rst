@@ -57,7 +57,7 @@ and the bias chain had no defined state.
 the PB diode, mirrored again into the NB diode, each at 5 uA.
 
 Operating point did not converge with self-heating on
-----------------------------------------------------
+-----------------------------------------------------
 *Seen:* ``signoff sim signoff/kragap.toml op --corner tt`` failed in all 51
 runs: dynamic and true gmin stepping and source stepping failed, then
 "Timestep too small; trouble with xq1_1" and "the temperature limiting
@@ -679,16 +679,16 @@ Junction gmin of 1e-11 S shifted the outputs
 (``signoff sim signoff/kragap.toml temp --samples 0`` at each corner, the
 sweep's points at its ends):
 
-======================  ============  ============  ============
-shift, 1e-11 S against   tt            slow_cold     fast_hot
+=======================  ==============  ==============  ==============
+shift, 1e-11 S against   tt              slow_cold       fast_hot
 1e-12 S
-======================  ============  ============  ============
-VREF at -40 C            +0.127 mV     +0.140 mV     +0.115 mV
-VTEMP at -40 C           +0.149 mV     +0.166 mV     +0.131 mV
-VREF at 125 C            +0.075 mV     +0.084 mV     +0.068 mV
-VTEMP at 125 C           +0.084 mV     +0.095 mV     +0.074 mV
-box TC (ppm/C)           7.61 / 7.44   17.18 / 17.51 15.43 / 15.23
-======================  ============  ============  ============
+=======================  ==============  ==============  ==============
+VREF at -40 C            +0.127 mV       +0.140 mV       +0.115 mV
+VTEMP at -40 C           +0.149 mV       +0.166 mV       +0.131 mV
+VREF at 125 C            +0.075 mV       +0.084 mV       +0.068 mV
+VTEMP at 125 C           +0.084 mV       +0.095 mV       +0.074 mV
+box TC (ppm/C)           7.61 / 7.44     17.18 / 17.51   15.43 / 15.23
+=======================  ==============  ==============  ==============
 
 *Cause:* the junction gmin sits across every junction of each of the 306
 npn13G2 units and of every MOS device, so with 1e-11 S it carries tens of
@@ -1084,3 +1084,24 @@ constant of tens to hundreds of microseconds.
 correction of RISO's drop (a smaller RF·CF with the margins kept, or a
 smaller RISO with the missing-reservoir margin kept) is open, and the
 datasheet states the load step as it is.
+
+VREF with no load oscillates at ss, 3.6 V and -40 C
+---------------------------------------------------
+*Seen:* the follower deck of ``signoff sim signoff/kragap.toml buf --corner
+slow_cold --at rload=1T --at cload=0`` at 02c7906, its run.sp copied and run
+with VDD at 3.6 V and the loop gain read where the phase crosses -180
+degrees: +1.39 dB at 29.8 MHz, while the phase margin at the first crossing
+read 80.9 degrees. A second copy integrating with trap at 0.5 ns printed a
+swing of 138.8 mV from 10 to 12 us after the deck's 10 mV step; the deck's
+own gear at 5 ns printed 0.0000003 mV. With 5 pF and no resistor the same
+copies gave -17.3 dB at 11.4 MHz, 78.4 degrees and no swing.
+
+*Cause:* with neither a resistor nor a capacitor on VREF, the follower's
+loop gain peaks near 30 MHz just where its phase passes -180 degrees. The
+follower bench reads only the phase margin at the first 0 dB crossing, its
+gear integration at 5 ns damps a 30 MHz swing away, and it runs tt,
+slow_cold and fast_hot only, so none of its rows saw it.
+
+*Fix:* the circuit is unchanged; the datasheet and README now require 5 pF or
+more on VREF when it drives no resistor, the specification's own load
+capacitance. No bench reads the gain margin or a later crossing.

@@ -3,10 +3,10 @@
 kragap is a buffered bandgap voltage reference with a matched PTAT temperature
 output for IHP SG13G2. It gives VREF near 1.042 V and VTEMP near 0.500 V at
 27 C (1.66 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C. Each output
-drives 20 kOhm or more with up to 50 pF, and VREF also a reservoir of 10 to
-100 nF (pin RESERVOIR high). It serves the 8-bit converter of a
-temperature-sensor chip. All devices are sg13_hv MOS, npn13G2, rppd and rhigh,
-with cap_cmim for compensation.
+drives 20 kOhm or more with up to 50 pF (VREF 5 pF or more when it drives no
+resistor), and VREF also a reservoir of 10 to 100 nF (pin RESERVOIR high).
+It serves the 8-bit converter of a temperature-sensor chip. All devices are
+sg13_hv MOS, npn13G2, rppd and rhigh, with cap_cmim for compensation.
 
 The core runs three equal PMOS sources into npn13G2 diodes of 24, 192 and 24
 separate units (1:8). An error amplifier holds VA and VB equal, so the current
@@ -108,9 +108,9 @@ ff with best-case ones at 3.6 V and 125 C.
 | same at tt and -40 C (mV) | 189.4 | | | 52 at most, the project's; unmet |
 | VREF through a 2.7 to 3.6 V supply step and back, peak (mV) | 6.11 | 8.24 | 5.12 | 10 at most, the project's |
 | same, recovery to 1 mV (us) | 2.20 | 1.80 | 2.04 | 20 at most, the project's |
-| core loop phase margin (deg) | 63.8 | 67.3 | FASTHOT_CORE | 45 at least |
-| VREF follower phase margin, 5 pF (deg) | 77.4 | 78.5 | FASTHOT_VREF | 45 at least |
-| VTEMP follower phase margin, 5 pF (deg) | 110.9 | 106.9 | FASTHOT_VTEMP | 45 at least |
+| core loop phase margin (deg) | 63.8 | 67.3 | 59.7 | 45 at least |
+| VREF follower phase margin, 5 pF (deg) | 77.4 | 78.5 | 75.7 | 45 at least |
+| VTEMP follower phase margin, 5 pF (deg) | 110.9 | 106.9 | 110.5 | 45 at least |
 | VREF follower, no capacitor / 50 pF, 20 kOhm (deg) | 80.0 / 56.5 | 80.9 / 57.1 | 78.4 / 54.1 | 45 at least, the project's |
 | same, no resistor (deg) | 79.9 / 56.2 | 80.7 / 57.8 | 77.6 / 51.0 | 45 at least, the project's |
 | VREF follower, RESERVOIR high, 10 nF / 100 nF, 20 kOhm (deg) | 86.6 / 63.0 | 87.7 / 70.0 | 84.2 / 52.0 | 45 at least, the project's |
@@ -128,7 +128,8 @@ ff with best-case ones at 3.6 V and 125 C.
 | model's box TC (ppm/C) | 14.54 | | | 60, the project's |
 
 doc/datasheet.rst gives these figures with the curves of the same run, the
-noise, the converter's view from the model and the mismatch.
+noise of the earlier design, the converter's view from the model and the
+mismatch.
 
 A settling time of 0 us means that VREF was already within 1% of its
 operating point when the supply reached 2.7 V. Settling is measured against
@@ -159,7 +160,7 @@ the same stepping limit (itl2=200).
 
 | output | RESERVOIR | load | phase margin, worst corner |
 |---|---|---|---|
-| VREF | low | 20 kOhm or more, or no resistor; 0 to 50 pF | 51.0 deg (50 pF, no resistor, fast_hot) |
+| VREF | low | 20 kOhm or more with 0 to 50 pF, or no resistor with 5 to 50 pF | 51.0 deg (50 pF, no resistor, fast_hot) |
 | VREF | high | 20 kOhm or more, or no resistor; a reservoir of 10 to 100 nF | 50.9 deg (100 nF, no resistor, fast_hot) |
 | VREF | high, reservoir missing | 0 pF or 1 nF | 89.2 deg (1 nF, fast_hot) |
 | VTEMP | | 20 kOhm or more, or no resistor; 0 to 50 pF | 59.7 deg (50 pF, 20 kOhm, fast_hot) |
