@@ -133,8 +133,8 @@ rows ``vref_follower_margin``, ``vtemp_follower_margin``,
 slow_cold and fast_hot with 0 and 50 pF (10 and 100 nF with RESERVOIR high),
 with 20 kOhm and with no resistor, as a converter's reference pin draws no DC
 current. With neither a resistor nor a capacitor on VREF the follower
-oscillates at ss, 3.6 V and -40 C, so VREF needs 5 pF or more when it drives
-no resistor. The reservoir is off-chip.
+oscillates at 3.6 V and -40 C (at ss and at ff), so VREF needs 5 pF or more
+when it drives no resistor. The reservoir is off-chip.
 With RESERVOIR high the follower's output stage sits behind 520 ohm and its
 loop closes at the pin, so with the reservoir missing (0 pF or 1 nF) it keeps
 89 degrees rather than oscillating; a reservoir's series resistance from 0.1

@@ -1085,8 +1085,8 @@ correction of RISO's drop (a smaller RF·CF with the margins kept, or a
 smaller RISO with the missing-reservoir margin kept) is open, and the
 datasheet states the load step as it is.
 
-VREF with no load oscillates at ss, 3.6 V and -40 C
----------------------------------------------------
+VREF with no load oscillates at 3.6 V and -40 C
+-----------------------------------------------
 *Seen:* the follower deck of ``signoff sim signoff/kragap.toml buf --corner
 slow_cold --at rload=1T --at cload=0`` at 02c7906, its run.sp copied and run
 with VDD at 3.6 V and the loop gain read where the phase crosses -180
@@ -1094,7 +1094,18 @@ degrees: +1.39 dB at 29.8 MHz, while the phase margin at the first crossing
 read 80.9 degrees. A second copy integrating with trap at 0.5 ns printed a
 swing of 138.8 mV from 10 to 12 us after the deck's 10 mV step; the deck's
 own gear at 5 ns printed 0.0000003 mV. With 5 pF and no resistor the same
-copies gave -17.3 dB at 11.4 MHz, 78.4 degrees and no swing.
+copies gave -17.3 dB at 11.4 MHz, 78.4 degrees and no swing. The same two
+readings at tt, at ss with worst-case passives (2.7 V and -40 C, 3.6 V and
+125 C) and at ff with best-case passives (2.7 V and 125 C, 3.6 V and 125 C,
+3.6 V and -40 C), each with no resistor and 0, 2, 5 and 50 pF and with
+20 kOhm alone, found one more oscillating case: ff at 3.6 V and -40 C with
+nothing on the pin, +1.28 dB at 31.0 MHz and a 139.4 mV swing. With nothing
+on the pin the other corners kept only 1.2 to 6.1 dB of gain margin (1.2 dB
+at tt and at ss, 2.7 V and -40 C). Every case with a load kept 9.0 dB or
+more with 20 kOhm alone, 11.6 dB or more with 2 pF, 16.6 dB or more with
+5 pF and 13.7 dB or more with 50 pF, and printed no swing. With 50 pF and no
+resistor the phase margin was 50.3 degrees at ff, 2.7 V and 125 C, the
+lowest of the set.
 
 *Cause:* with neither a resistor nor a capacitor on VREF, the follower's
 loop gain peaks near 30 MHz just where its phase passes -180 degrees. The
