@@ -362,8 +362,8 @@ or run that covers it.
        node; the offset moves by 0.027 mV or less.
      - ``temp`` at every corner
    * - 37
-     - VREF with neither resistor nor capacitor, inside the load range,
-       oscillates near 30 MHz at 3.6 V and -40 C (ss, ff).
+     - VREF with neither resistor nor capacitor oscillates near 30 MHz at
+       3.6 V and -40 C (ss, ff).
      - an allowed load oscillates
      - VREF needs 5 pF or more without a resistor.
      - follower deck by hand (Design failures)
