@@ -269,9 +269,11 @@ the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
 against 17.51 at slow_cold), because the landed amplifier's own offset drift
 had tilted VREF the right way at those corners (doc/failures.rst). The
 crossings and the 300-sample mismatch were not run again on the present
-design. CI took 46.8 minutes and 287.6 CPU-minutes, over its budgets of 30
-minutes and 200 CPU-minutes (CI time below). The single-point trim of R2 and
-its register are not part of this IP yet.
+design. The last clean-clone CI run took 22.2 minutes and 138.7
+CPU-minutes, inside its budgets of 30 minutes and 200 CPU-minutes, where the
+run of the same circuits and benches at 11836eb had taken 46.8 and 287.6
+(CI time below). The single-point trim of R2 and its register are not part
+of this IP yet.
 
 ## Layout of the core
 
@@ -368,38 +370,41 @@ signoff/pending.
 
 ### CI time
 
-The last clean-clone CI run, of 11836eb (started 2026-12-26 19:09 UTC, 8
-cores, nothing else running), passed with exit 0 in 46.8 minutes (2809 s)
-and 287.6 CPU-minutes: 186 of 186 tcltest cases, `make sim`,
-signoff/kragap.toml OPEN with exactly the six rows of signoff/pending
-failing (its spec rows 35.3 minutes, its four planted faults, all caught,
-8.3), kragap_core and kragap_crossings PASS. That is over both of CI's
-budgets, 30 minutes on 8 cores and 200 CPU-minutes; on a 2-core machine it
-would pass two hours. The table gives each bench's time in that run, summed
-over its run folders from their start to their end with eight running at
-once, beside the clean-clone CI run of 70f77be (21.8 minutes).
+The last clean-clone CI run, of 175244b (started 2026-12-27 04:33 UTC, 8
+cores, nothing else running), passed with exit 0 in 22.2 minutes (1332 s)
+and 138.7 CPU-minutes (137.6 user, 1.1 system): 186 of 186 tcltest cases,
+`make sim`, signoff/kragap.toml OPEN with exactly the six rows of
+signoff/pending failing (its spec rows 17.0 minutes, its four planted
+faults, all caught, 3.6), kragap_core and kragap_crossings PASS. That is
+inside both of CI's budgets, 30 minutes on 8 cores and 200 CPU-minutes; on a
+2-core machine the CPU time alone is 69 minutes, inside two hours. The run of
+11836eb, with the same circuits and benches, took 46.8 minutes and 287.6
+CPU-minutes, and a clean-clone run of 182db8b took 28.8 minutes and 176.3;
+the cause of the spread was not traced, so one run inside the budgets does
+not assure the next. The table gives each bench's time in
+both runs, summed over its run folders from their start to their end with
+eight running at once.
 
-| bench | runs | minutes, 11836eb | CPU-minutes, 70f77be |
+| bench | runs | minutes, 175244b | minutes, 11836eb |
 |---|---|---|---|
-| temp | 53 | 150.7 | 66.2 |
-| startup_fast | 18 | 31.8 | 3.1 |
-| op | 56 | 24.6 | 7.6 |
-| brownout | 10 | 16.5 | 3.9 |
-| startup_slow | 6 | 14.3 | 4.6 |
-| supply_step | 3 | 6.3 | 3.7 |
-| loop | 3 | 5.0 | 1.7 |
-| model | 1 | 3.7 | 1.8 |
-| psrr | 3 | 2.9 | 1.1 |
-| line | 3 | 2.8 | 1.3 |
-| idd | 1 | 1.4 | 0.6 |
+| temp | 53 | 65.6 | 150.7 |
+| op | 56 | 15.5 | 24.6 |
+| startup_fast | 18 | 14.9 | 31.8 |
+| brownout | 10 | 8.7 | 16.5 |
+| startup_slow | 6 | 8.3 | 14.3 |
+| supply_step | 3 | 3.7 | 6.3 |
+| loop | 3 | 3.0 | 5.0 |
+| model | 1 | 2.5 | 3.7 |
+| line | 3 | 1.9 | 2.8 |
+| psrr | 3 | 1.8 | 2.9 |
+| idd | 1 | 0.8 | 1.4 |
+| buf | 36 | 0.8 | |
 
-The temperature bench's 50 samples at slow_cold are most of it: each spends
-about 17 s on its seed, 50 s on the sweep, 17 s on the seed at 125 C and
-15 s on the point solved alone, and 11 of the 50 fall back near 125 C with
-the first solver setting and cost a second sweep. The rows added here for
-the ramps and the reservoir mode add about 40 minutes of runs. Bringing CI
-back under its budgets is open: a sweep stopped at 110 C would save the
-fallbacks but missed VREF's lowest point at tt (doc/failures.rst).
+The temperature bench's 50 samples at slow_cold are most of it, about 74 s
+a sample. In the run of 175244b, 11 of their sweeps fell back near 125 C
+with the first solver setting and cost a second sweep or more (seed 4 three
+more, seed 37 four more). A sweep stopped at 110 C would save the fallbacks
+but missed VREF's lowest point at tt (doc/failures.rst).
 
 datasheet/datasheet.toml holds the benches of the datasheet's figures that no
 row of the specification covers: the output noise, the 300-seed mismatch, the
