@@ -4,8 +4,8 @@ kragap datasheet
 kragap is a buffered bandgap voltage reference with a PTAT temperature output
 for IHP SG13G2. VREF sits near 1.042 V and VTEMP rises by 1.66 mV/C through
 0.500 V at 27 C. Each output drives 20 kOhm or more with up to 50 pF (VREF
-5 pF or more when it drives no resistor), and VREF also a reservoir of 10 to
-100 nF (pin RESERVOIR high), from a 2.7 to 3.6 V supply over -40 to 125 C.
+5 pF or more), and VREF also a reservoir of 10 to 100 nF (pin RESERVOIR high),
+from a 2.7 to 3.6 V supply over -40 to 125 C.
 The reference serves an 8-bit converter that reads VTEMP against VREF. The
 part is untrimmed.
 
@@ -110,10 +110,6 @@ Operating conditions
      -
      - kOhm
    * - capacitance on VREF, RESERVOIR low
-     - 0
-     - 50
-     - pF
-   * - capacitance on VREF with no resistive load, RESERVOIR low
      - 5
      - 50
      - pF
@@ -126,15 +122,17 @@ Operating conditions
      - 50
      - pF
 
-The load range is held by the follower bench (``benches/blocks/buf_follower.sp``,
-rows ``vref_follower_margin``, ``vtemp_follower_margin``,
-``vref_reservoir_margin``, their ``_open`` twins with no resistor, and
-``reservoir_missing_margin``): 45 degrees of phase margin or more at tt,
+The follower bench (``benches/blocks/buf_follower.sp``) reads each
+follower's phase margin at its first 0 dB crossing. Its rows
+``vref_follower_margin``, ``vtemp_follower_margin``, ``vref_reservoir_margin``
+and their ``_open`` twins with no resistor ask 45 degrees or more at tt,
 slow_cold and fast_hot with 0 and 50 pF (10 and 100 nF with RESERVOIR high),
 with 20 kOhm and with no resistor, as a converter's reference pin draws no DC
-current. With neither a resistor nor a capacitor on VREF the follower
-oscillates at 3.6 V and -40 C (at ss and at ff), so VREF needs 5 pF or more
-when it drives no resistor. The reservoir is off-chip.
+current; ``reservoir_missing_margin`` asks 30 degrees (below). With no
+capacitor on VREF and no resistor, or one far above 20 kOhm, the follower
+oscillates at 3.6 V and -40 C (at ss and at ff), so VREF needs 5 pF or more.
+No bench reads the gain margin behind that oscillation. The reservoir is
+off-chip.
 With RESERVOIR high the follower's output stage sits behind 520 ohm and its
 loop closes at the pin, so with the reservoir missing (0 pF or 1 nF) it keeps
 89 degrees rather than oscillating; a reservoir's series resistance from 0.1

@@ -362,8 +362,8 @@ or run that covers it.
        node; the offset moves by 0.027 mV or less.
      - ``temp`` at every corner
    * - 37
-     - VREF with neither resistor nor capacitor oscillates near 30 MHz at
-       3.6 V and -40 C (ss, ff).
+     - VREF without a capacitor, with no resistor or one far above
+       20 kOhm, oscillates at 3.6 V and -40 C.
      - an allowed load oscillates
-     - VREF needs 5 pF or more without a resistor.
-     - follower deck by hand (Design failures)
+     - VREF needs 5 pF or more, with or without a resistor.
+     - follower deck by hand

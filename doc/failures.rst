@@ -1085,8 +1085,8 @@ correction of RISO's drop (a smaller RF·CF with the margins kept, or a
 smaller RISO with the missing-reservoir margin kept) is open, and the
 datasheet states the load step as it is.
 
-VREF with no load oscillates at 3.6 V and -40 C
------------------------------------------------
+VREF with no capacitor oscillates at 3.6 V and -40 C, with or without a resistor
+--------------------------------------------------------------------------------
 *Seen:* the follower deck of ``signoff sim signoff/kragap.toml buf --corner
 slow_cold --at rload=1T --at cload=0`` at 02c7906, its run.sp copied and run
 with VDD at 3.6 V and the loop gain read where the phase crosses -180
@@ -1107,12 +1107,25 @@ more with 20 kOhm alone, 11.6 dB or more with 2 pF, 16.6 dB or more with
 resistor the phase margin was 50.3 degrees at ff, 2.7 V and 125 C, the
 lowest of the set.
 
-*Cause:* with neither a resistor nor a capacitor on VREF, the follower's
-loop gain peaks near 30 MHz just where its phase passes -180 degrees. The
-follower bench reads only the phase margin at the first 0 dB crossing, its
-gear integration at 5 ns damps a 30 MHz swing away, and it runs tt,
-slow_cold and fast_hot only, so none of its rows saw it.
+That grid tried no resistor and 20 kOhm alone, nothing between, so the words
+it led to ("20 kOhm or more with 0 to 50 pF") went unchecked at their high
+end. The follower deck of ``signoff sim signoff/kragap.toml buf --corner
+slow_cold --at rload=1Meg --at cload=0`` at d73d817, copied in the same way
+at 3.6 V and -40 C (ss with worst-case passives, then ff with best-case
+passives), gave with 1 MOhm alone +0.65 and +0.97 dB at 30.1 and 31.4 MHz
+and swings of 122.9 and 128.4 mV; with 300 kOhm alone -0.52 and -0.24 dB,
+the step's ringing still 0.0013 and 0.059 mV from 10 to 12 us; with
+100 kOhm alone -2.8 and -2.4 dB; with 1 MOhm and 1 pF -7.6 and -7.4 dB;
+with 1 MOhm and 5 pF -17.5 and -16.8 dB; with 20 kOhm alone -9.1 and
+-9.0 dB. Only the two 1 MOhm cases with no capacitor swung.
+
+*Cause:* with no capacitor on VREF, the follower's loop gain peaks near
+30 MHz just where its phase passes -180 degrees. 20 kOhm loads that peak
+down; a resistor of hundreds of kOhm hardly does, so it sits where no
+resistor sits. The follower bench reads only the phase margin at the first
+0 dB crossing, its gear integration at 5 ns damps a 30 MHz swing away, and it
+runs tt, slow_cold and fast_hot only, so none of its rows saw it.
 
 *Fix:* the circuit is unchanged; the datasheet and README now require 5 pF or
-more on VREF when it drives no resistor, the specification's own load
+more on VREF, with or without a resistor, the specification's own load
 capacitance. No bench reads the gain margin or a later crossing.

@@ -3,8 +3,8 @@
 kragap is a buffered bandgap voltage reference with a matched PTAT temperature
 output for IHP SG13G2. It gives VREF near 1.042 V and VTEMP near 0.500 V at
 27 C (1.66 mV/C) from a 2.7 to 3.6 V supply over -40 to 125 C. Each output
-drives 20 kOhm or more with up to 50 pF (VREF 5 pF or more when it drives no
-resistor), and VREF also a reservoir of 10 to 100 nF (pin RESERVOIR high).
+drives 20 kOhm or more with up to 50 pF (VREF 5 pF or more), and VREF also a
+reservoir of 10 to 100 nF (pin RESERVOIR high).
 It serves the 8-bit converter of a temperature-sensor chip. All devices are
 sg13_hv MOS, npn13G2, rppd and rhigh, with cap_cmim for compensation.
 
@@ -160,7 +160,7 @@ the same stepping limit (itl2=200).
 
 | output | RESERVOIR | load | phase margin, worst corner |
 |---|---|---|---|
-| VREF | low | 20 kOhm or more with 0 to 50 pF, or no resistor with 5 to 50 pF | 51.0 deg (50 pF, no resistor, fast_hot) |
+| VREF | low | 20 kOhm or more, or no resistor; 5 to 50 pF | 51.0 deg (50 pF, no resistor, fast_hot) |
 | VREF | high | 20 kOhm or more, or no resistor; a reservoir of 10 to 100 nF | 50.9 deg (100 nF, no resistor, fast_hot) |
 | VREF | high, reservoir missing | 0 pF or 1 nF | 89.2 deg (1 nF, fast_hot) |
 | VTEMP | | 20 kOhm or more, or no resistor; 0 to 50 pF | 59.7 deg (50 pF, 20 kOhm, fast_hot) |
