@@ -269,9 +269,9 @@ the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
 against 17.51 at slow_cold), because the landed amplifier's own offset drift
 had tilted VREF the right way at those corners (doc/failures.rst). The
 crossings and the 300-sample mismatch were not run again on the present
-design. The last clean-clone CI run took 22.2 minutes and 138.7
-CPU-minutes, inside its budgets of 30 minutes and 200 CPU-minutes, where the
-run of the same circuits and benches at 11836eb had taken 46.8 and 287.6
+design. The last two clean-clone CI runs, of 96b16e9, took 44.7 and 42.7
+minutes and 289.1 and 261.9 CPU-minutes, over both budgets of 30 minutes and
+200 CPU-minutes, where the same runs at 175244b had taken 22.2 and 138.7
 (CI time below). The single-point trim of R2 and its register are not part
 of this IP yet.
 
@@ -370,41 +370,46 @@ signoff/pending.
 
 ### CI time
 
-The last clean-clone CI run, of 175244b (started 2026-12-27 04:33 UTC, 8
-cores, nothing else running), passed with exit 0 in 22.2 minutes (1332 s)
-and 138.7 CPU-minutes (137.6 user, 1.1 system): 186 of 186 tcltest cases,
-`make sim`, signoff/kragap.toml OPEN with exactly the six rows of
-signoff/pending failing (its spec rows 17.0 minutes, its four planted
-faults, all caught, 3.6), kragap_core and kragap_crossings PASS. That is
-inside both of CI's budgets, 30 minutes on 8 cores and 200 CPU-minutes; on a
-2-core machine the CPU time alone is 69 minutes, inside two hours. The run of
-11836eb, with the same circuits and benches, took 46.8 minutes and 287.6
-CPU-minutes, and a clean-clone run of 182db8b took 28.8 minutes and 176.3;
-the cause of the spread was not traced, so one run inside the budgets does
-not assure the next. The table gives each bench's time in
-both runs, summed over its run folders from their start to their end with
-eight running at once.
+The last two clean-clone CI runs, of 96b16e9 (started 2026-12-27 06:03 and
+07:02 UTC, 8 cores, nothing else running), passed with exit 0 in 44.7 and 42.7
+minutes and 289.1 and 261.9 CPU-minutes (287.3 and 260.2 user): 186 of 186
+tcltest cases, `make sim`, signoff/kragap.toml OPEN with exactly the six rows
+of signoff/pending failing (its spec rows 35.1 and 32.4 minutes, its four
+planted faults, all caught, 6.7 and 7.2), kragap_core and kragap_crossings
+PASS. Both are over CI's budgets, 30 minutes on 8 cores and 200 CPU-minutes,
+and on a 2-core machine their CPU time alone is 145 and 131 minutes, past two
+hours. The run of 175244b, with the same circuits and benches, had passed in
+22.2 minutes (1332 s) and 138.7 CPU-minutes. The work did not change between
+them: the same runs, and the same 11 fallen-back temperature sweeps; each
+bench took 1.3 to 2.3 times as long. The op bench's runs averaged 16.6 s in
+the run of 175244b and 35.6 and 24.5 s in the two runs of 96b16e9, and its 52
+runs at slow_cold, run alone with `signoff sim` on the idle machine after the
+second, 21.2 s, which points to the machine's own speed moving between runs.
+No cause inside the machine was found (its steal time stayed under 2 minutes
+over both runs), so one run inside the budgets does not assure the next. The
+table gives each bench's time, summed over its run folders from their start to
+their end with eight running at once.
 
-| bench | runs | minutes, 175244b | minutes, 11836eb |
-|---|---|---|---|
-| temp | 53 | 65.6 | 150.7 |
-| op | 56 | 15.5 | 24.6 |
-| startup_fast | 18 | 14.9 | 31.8 |
-| brownout | 10 | 8.7 | 16.5 |
-| startup_slow | 6 | 8.3 | 14.3 |
-| supply_step | 3 | 3.7 | 6.3 |
-| loop | 3 | 3.0 | 5.0 |
-| model | 1 | 2.5 | 3.7 |
-| line | 3 | 1.9 | 2.8 |
-| psrr | 3 | 1.8 | 2.9 |
-| idd | 1 | 0.8 | 1.4 |
-| buf | 36 | 0.8 | |
+| bench | runs | minutes, 175244b | minutes, 96b16e9 (06:03) | minutes, 96b16e9 (07:02) |
+|---|---|---|---|---|
+| temp | 53 | 65.6 | 141.3 | 133.3 |
+| startup_fast | 18 | 14.9 | 31.3 | 30.1 |
+| op | 56 | 15.5 | 33.2 | 22.9 |
+| brownout | 10 | 8.7 | 15.6 | 16.8 |
+| startup_slow | 6 | 8.3 | 17.3 | 12.5 |
+| supply_step | 3 | 3.7 | 7.1 | 6.2 |
+| loop | 3 | 3.0 | 5.9 | 4.6 |
+| model | 1 | 2.5 | 4.6 | 3.7 |
+| line | 3 | 1.9 | 4.1 | 2.6 |
+| psrr | 3 | 1.8 | 4.1 | 2.3 |
+| idd | 1 | 0.8 | 1.6 | 1.0 |
+| buf | 36 | 0.8 | 1.5 | 1.6 |
 
-The temperature bench's 50 samples at slow_cold are most of it, about 74 s
-a sample. In the run of 175244b, 11 of their sweeps fell back near 125 C
-with the first solver setting and cost a second sweep or more (seed 4 three
-more, seed 37 four more). A sweep stopped at 110 C would save the fallbacks
-but missed VREF's lowest point at tt (doc/failures.rst).
+The temperature bench's 50 samples at slow_cold are most of it, about 74 s a
+sample in the run of 175244b. In each of the three runs, 11 of their sweeps
+fell back near 125 C with the first solver setting and cost a second sweep or
+more (seed 4 three more, seed 37 four more). A sweep stopped at 110 C would
+save the fallbacks but missed VREF's lowest point at tt (doc/failures.rst).
 
 datasheet/datasheet.toml holds the benches of the datasheet's figures that no
 row of the specification covers: the output noise, the 300-seed mismatch, the
