@@ -250,30 +250,30 @@ the loop deck once failed.
 
 signoff/pending lists every row not met and every part not built, and CI
 prints it. Every row of the specification is met. The error amplifier
-referenced to VDD meets the rows for a real rail: the supply step (5.1 to
-8.2 mV against 10 mV) and PSRR at 100 kHz (48.3 to 55.2 dB against 40 dB and
-the specification's stretch row of 30 dB). VREF's start-up overshoot meets
-5% on every ramp from 0.3 us to 1 ms, with 4.77% at tt on the 300 us ramp the
-closest. Open are the brown-out's overshoot (7.99% at tt, 10.63% at
-slow_cold and 22.43% at tt and -40 C against 5%) and VTEMP's rise above its
-final value on fast ramps and after the brown-out (62 to 385 mV against
-52 mV): when the supply returns in under 30 us the core's current surges
-while PG lags VDD, so VTEMPI itself overshoots, and the followers pass it on.
-In the reservoir mode a 10 uA load step dips VREF by 4.89 mV with 10 nF and
-3.4 mV with 100 nF and takes 164 us or more to return, because the output
-stage drives the pin through 520 ohm and the loop that removes that drop is
-slow (doc/failures.rst). The PSRR and loop decks linearise at a stepped operating point at 125 C
-that sits up to 9 uV from the point that Newton's method holds; they print
-the move and are not refused for it. The box TC at tt and fast_hot rose with
-the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and 14.72
-against 17.51 at slow_cold), because the landed amplifier's own offset drift
-had tilted VREF the right way at those corners (doc/failures.rst). The
+referenced to VDD meets the rows for a real rail: the supply step (5.1 to 8.2
+mV against 10 mV) and PSRR at 100 kHz (48.3 to 55.2 dB against 40 dB and the
+specification's stretch row of 30 dB). VREF's start-up overshoot meets 5% on
+every ramp from 0.3 us to 1 ms, with 4.77% at tt on the 300 us ramp the
+closest. Open are the brown-out's overshoot (7.99% at tt, 10.63% at slow_cold
+and 22.43% at tt and -40 C against 5%) and VTEMP's rise above its final value
+on fast ramps and after the brown-out (62 to 385 mV against 52 mV): when the
+supply returns in under 30 us the core's current surges while PG lags VDD, so
+VTEMPI itself overshoots, and the followers pass it on. In the reservoir mode
+a 10 uA load step dips VREF by 4.89 mV with 10 nF and 3.4 mV with 100 nF and
+takes 164 us or more to return, because the output stage drives the pin
+through 520 ohm and the loop that removes that drop is slow
+(doc/failures.rst). The PSRR and loop decks linearise at a stepped operating
+point at 125 C that sits up to 9 uV from the point that Newton's method holds;
+they print the move and are not refused for it. The box TC at tt and fast_hot
+rose with the new amplifier (9.53 and 17.92 against 7.44 and 15.23 ppm/C, and
+14.72 against 17.51 at slow_cold), because the landed amplifier's own offset
+drift had tilted VREF the right way at those corners (doc/failures.rst). The
 crossings and the 300-sample mismatch were not run again on the present
-design. The last two clean-clone CI runs, of 96b16e9, took 44.7 and 42.7
-minutes and 289.1 and 261.9 CPU-minutes, over both budgets of 30 minutes and
-200 CPU-minutes, where the same runs at 175244b had taken 22.2 and 138.7
-(CI time below). The single-point trim of R2 and its register are not part
-of this IP yet.
+design. The last clean-clone CI run, of fe6221a, took 45.1 minutes and 280.3
+CPU-minutes, over both budgets of 30 minutes and 200 CPU-minutes, as did two
+runs of 96b16e9, where the same runs at 175244b had taken 22.2 and 138.7 (CI
+time below). The single-point trim of R2 and its register are not part of this
+IP yet.
 
 ## Layout of the core
 
@@ -370,43 +370,45 @@ signoff/pending.
 
 ### CI time
 
-The last two clean-clone CI runs, of 96b16e9 (started 2026-12-27 06:03 and
-07:02 UTC, 8 cores, nothing else running), passed with exit 0 in 44.7 and 42.7
-minutes and 289.1 and 261.9 CPU-minutes (287.3 and 260.2 user): 186 of 186
-tcltest cases, `make sim`, signoff/kragap.toml OPEN with exactly the six rows
-of signoff/pending failing (its spec rows 35.1 and 32.4 minutes, its four
-planted faults, all caught, 6.7 and 7.2), kragap_core and kragap_crossings
-PASS. Both are over CI's budgets, 30 minutes on 8 cores and 200 CPU-minutes,
-and on a 2-core machine their CPU time alone is 145 and 131 minutes, past two
-hours. The run of 175244b, with the same circuits and benches, had passed in
-22.2 minutes (1332 s) and 138.7 CPU-minutes. The work did not change between
-them: the same runs, and the same 11 fallen-back temperature sweeps; each
-bench took 1.3 to 2.3 times as long. The op bench's runs averaged 16.6 s in
-the run of 175244b and 35.6 and 24.5 s in the two runs of 96b16e9, and its 52
-runs at slow_cold, run alone with `signoff sim` on the idle machine after the
-second, 21.2 s, which points to the machine's own speed moving between runs.
-No cause inside the machine was found (its steal time stayed under 2 minutes
-over both runs), so one run inside the budgets does not assure the next. The
-table gives each bench's time, summed over its run folders from their start to
-their end with eight running at once.
+The last clean-clone CI run, of fe6221a (started 2026-12-27 07:54 UTC, 8
+cores, nothing else running), passed with exit 0 in 45.1 minutes (2705 s) and
+280.3 CPU-minutes (278.6 user, 1.7 system): 186 of 186 tcltest cases, `make
+sim`, signoff/kragap.toml OPEN with exactly the six rows of signoff/pending
+failing (its spec rows 34.0 minutes, its four planted faults, all caught,
+8.1), kragap_core and kragap_crossings PASS. Two runs of 96b16e9, whose
+circuits, benches and CI are the same, started at 06:03 and 07:02 UTC, took
+44.7 and 42.7 minutes and 289.1 and 261.9 CPU-minutes. All three are over CI's
+budgets, 30 minutes on 8 cores and 200 CPU-minutes, and on a 2-core machine
+their CPU time alone is 131 to 145 minutes, past two hours. The run of
+175244b, with the same circuits and benches, had passed in 22.2 minutes (1332
+s) and 138.7 CPU-minutes. The work did not change between them: the same runs,
+and the same 11 fallen-back temperature sweeps; each bench took 1.3 to 2.3
+times as long. The op bench's runs averaged 16.6 s in the run of 175244b and
+35.6, 24.5 and 29.4 s in the three runs here, and its 52 runs at slow_cold,
+run alone with `signoff sim` on the idle machine between the second and third,
+21.2 s, which points to the machine's own speed moving between runs. No cause
+inside the machine was found (its steal time stayed under 2 minutes over the
+three runs), so one run inside the budgets does not assure the next. The table
+gives each bench's time, summed over its run folders from their start to their
+end with eight running at once.
 
-| bench | runs | minutes, 175244b | minutes, 96b16e9 (06:03) | minutes, 96b16e9 (07:02) |
-|---|---|---|---|---|
-| temp | 53 | 65.6 | 141.3 | 133.3 |
-| startup_fast | 18 | 14.9 | 31.3 | 30.1 |
-| op | 56 | 15.5 | 33.2 | 22.9 |
-| brownout | 10 | 8.7 | 15.6 | 16.8 |
-| startup_slow | 6 | 8.3 | 17.3 | 12.5 |
-| supply_step | 3 | 3.7 | 7.1 | 6.2 |
-| loop | 3 | 3.0 | 5.9 | 4.6 |
-| model | 1 | 2.5 | 4.6 | 3.7 |
-| line | 3 | 1.9 | 4.1 | 2.6 |
-| psrr | 3 | 1.8 | 4.1 | 2.3 |
-| idd | 1 | 0.8 | 1.6 | 1.0 |
-| buf | 36 | 0.8 | 1.5 | 1.6 |
+| bench | runs | minutes, 175244b | 96b16e9 (06:03) | 96b16e9 (07:02) | fe6221a (07:54) |
+|---|---|---|---|---|---|
+| temp | 53 | 65.6 | 141.3 | 133.3 | 141.0 |
+| startup_fast | 18 | 14.9 | 31.3 | 30.1 | 30.9 |
+| op | 56 | 15.5 | 33.2 | 22.9 | 27.5 |
+| brownout | 10 | 8.7 | 15.6 | 16.8 | 16.4 |
+| startup_slow | 6 | 8.3 | 17.3 | 12.5 | 14.1 |
+| supply_step | 3 | 3.7 | 7.1 | 6.2 | 7.3 |
+| loop | 3 | 3.0 | 5.9 | 4.6 | 4.9 |
+| model | 1 | 2.5 | 4.6 | 3.7 | 4.2 |
+| line | 3 | 1.9 | 4.1 | 2.6 | 3.0 |
+| psrr | 3 | 1.8 | 4.1 | 2.3 | 3.1 |
+| idd | 1 | 0.8 | 1.6 | 1.0 | 1.2 |
+| buf | 36 | 0.8 | 1.5 | 1.6 | 1.6 |
 
 The temperature bench's 50 samples at slow_cold are most of it, about 74 s a
-sample in the run of 175244b. In each of the three runs, 11 of their sweeps
+sample in the run of 175244b. In each of the four runs, 11 of their sweeps
 fell back near 125 C with the first solver setting and cost a second sweep or
 more (seed 4 three more, seed 37 four more). A sweep stopped at 110 C would
 save the fallbacks but missed VREF's lowest point at tt (doc/failures.rst).
